@@ -33,8 +33,8 @@ VCKF  ckf 0   pulse(0 {vddd} 0 0.5n 0.5n {period_fast/2-0.5n} {period_fast} {n_f
 VCKS  cks ckf pulse(0 {vddd} {n_fast*period_fast} 0.5n 0.5n {period_slow/2-0.5n} {period_slow})
 RCK   cks clk 50
 
-* KLU, device bypass and the analog truncation tolerance kept with the XSPICE
-* bridges present keep the 2,000-transistor frame within its run time. Every
-* edge of a source or a bridge is a breakpoint, so no switching event is
-* stepped over.
-.option klu xtrtol=7 bypass=1
+* Sparse, not KLU: KLU needs several times the Newton iterations here and
+* lets held storage nodes drift. The analog truncation tolerance is kept at
+* its usual 7 with the XSPICE bridges present. Every edge of a source or a
+* bridge is a breakpoint, so no switching event is stepped over.
+.option sparse xtrtol=7 bypass=1
