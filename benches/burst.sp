@@ -17,7 +17,8 @@ gigue-echo burst: four 2 MHz bursts captured at 40 MS/s, replayed at 1 MS/s
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(xrec.cap) v(valid) v(out) v(vs0) v(vs1) v(vs2) v(vs3)
-tran 1n 139u 0 20n
+tran 1n 139u 0 100n
+rusage all
 let cap = v(xrec.cap)
 wrdata burst.txt v(clk) cap v(valid) v(out) v(vs0) v(vs1) v(vs2) v(vs3)
 .endc

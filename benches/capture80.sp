@@ -18,7 +18,8 @@ RS0 vs0 vin0 50
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(cap) v(valid) v(out) v(vs0)
-tran 1n 139u 0 20n
+tran 1n 139u 0 100n
+rusage all
 wrdata capture80.txt v(clk) v(cap) v(valid) v(out) v(vs0)
 .endc
 

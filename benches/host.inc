@@ -28,13 +28,16 @@ RTRIG trigs trig 50
 RREAD reads read 50
 RTEST tests test 50
 
-* capture clock for n_fast periods, then the readout clock, summed in series
+* capture clock for n_fast periods, then the readout clock, summed in series.
+* The readout clock's 2 ns edges cost fewer time points than 0.5 ns ones
+* and sit far from every sampling edge.
 VCKF  ckf 0   pulse(0 {vddd} 0 0.5n 0.5n {period_fast/2-0.5n} {period_fast} {n_fast})
-VCKS  cks ckf pulse(0 {vddd} {n_fast*period_fast} 0.5n 0.5n {period_slow/2-0.5n} {period_slow})
+VCKS  cks ckf pulse(0 {vddd} {n_fast*period_fast} 2n 2n {period_slow/2-2n} {period_slow})
 RCK   cks clk 50
 
 * Sparse, not KLU: KLU needs several times the Newton iterations here and
-* lets held storage nodes drift. The analog truncation tolerance is kept at
-* its usual 7 with the XSPICE bridges present. Every edge of a source or a
-* bridge is a breakpoint, so no switching event is stepped over.
-.option sparse xtrtol=7 bypass=1
+* lets held storage nodes drift. Device bypass stays off, because it moved
+* the replayed samples by up to 0.87 mV. The analog truncation tolerance is
+* kept at its usual 7 with the XSPICE bridges present. Every edge of a source
+* or a bridge is a breakpoint, so no switching event is stepped over.
+.option sparse xtrtol=7 bypass=0

@@ -15,7 +15,8 @@ RS0 vs0 vin0 50
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(valid) v(out) v(vtest)
-tran 1n 139u 0 20n
+tran 1n 139u 0 100n
+rusage all
 wrdata pedestal.txt v(clk) v(valid) v(out) v(vtest)
 .endc
 
