@@ -9,7 +9,9 @@ Usage, from the project root after logic/build.sh:
     python3 tests/cases/seq_smoke.py [--keep DIR]
 
 ngspice does not expand $ROOT inside the d_cosim library path, so the deck
-and cells/sca_seq_io.sp are run from copies with $ROOT replaced.
+and cells/sca_seq_io.sp are run from copies with $ROOT replaced. It also
+lowers the case of that path, so the library is linked into the run folder
+and named there by a relative path without capitals.
 """
 
 import argparse
@@ -24,6 +26,7 @@ ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests" / "cases" / "seq_smoke.sp"
 CELL = ROOT / "cells" / "sca_seq_io.sp"
 LIBRARY = ROOT / "build" / "logic" / "sca_seq_cosim.so"
+LIBRARY_LINE = "$ROOT/build/logic/sca_seq_cosim.so"
 
 VDDD = 1.8
 MAX_DELAY = 2e-9          # CLK edge to port, both at half supply
@@ -40,7 +43,11 @@ RESET_HIGH = ["RST0", "RST1", "RST2", "RST3", "M0"]
 # ---------------------------------------------------------------------------
 
 def run_deck(folder):
-    cell = CELL.read_text().replace("$ROOT", str(ROOT))
+    cell = CELL.read_text()
+    if cell.count(LIBRARY_LINE) != 1:
+        sys.exit(f"seq_smoke: {CELL} names its library other than as {LIBRARY_LINE}")
+    (folder / "sca_seq_cosim.so").symlink_to(LIBRARY)
+    cell = cell.replace(LIBRARY_LINE, "./sca_seq_cosim.so").replace("$ROOT", str(ROOT))
     (folder / "sca_seq_io.sp").write_text(cell)
     deck = DECK.read_text()
     deck = deck.replace("$ROOT/cells/sca_seq_io.sp", str(folder / "sca_seq_io.sp"))
