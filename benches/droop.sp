@@ -1,9 +1,22 @@
-gigue-echo droop: channel 0's first two cells read after a short and a 150 us hold
+gigue-echo droop: channel 0's first two cells read after a hold, one frame a run
 
-.param vdd=1.8 vddd=1.8
+* ---------------------------------------------------------------------------
+* droop.sp    one frame of the droop bench, short or long hold
+* ---------------------------------------------------------------------------
+
+* benches/droop.py runs this deck twice, with added_hold at 0 and at 150 us,
+* each time in a fresh ngspice. A second run after alterparam and reset did
+* not repeat the first frame before its read, so the runs are kept apart. The
+* supplies, models and cells come from the corner's header and netlist.
+
 .param period_fast=50n n_fast=100 period_slow=250n
-.param t_wake=0.213u t_trig=3.013u t_read=5.513u
+.param t_wake=0.213u t_trig=3.013u
+.param added_hold=0
+.param t_read={5.513u + added_hold}
 .param vtest_level=0.9 test_mode=0
+
+* eighth strobe at t_read + 8.987 us, ADC read 20 ns later
+.csparam t_stop={t_read + 9.1u}
 
 .include channel_frame.inc
 
@@ -12,15 +25,12 @@ VS0 vs0 0 1.2
 RS0 vs0 vin0 50
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(valid) v(out)
-tran 1n 14.5u 0 20n
-wrdata droop_short.txt v(clk) v(valid) v(out)
-alterparam t_read=155.513u
-reset
-tran 1n 164.5u 0 20n
-wrdata droop_long.txt v(clk) v(valid) v(out)
+save v(vs0) v(clk) v(cap) v(read) v(valid) v(out)
+tran 1n $&t_stop 0 20n
+wrdata droop.txt v(vs0) v(clk) v(cap) v(read) v(valid) v(out)
 .endc
 
 .end

@@ -4,18 +4,68 @@
 
 import numpy as np
 
-from . import replay
-from .waves import MeasureError, emit_all, main, read
+from . import checks, replay
+from .waves import MeasureError, at, column, crossings, emit_all, main, read
 
 CELLS_READ = 2
+ADDED_HOLD = 150e-6
+HOLD_TOLERANCE = 1e-6
+AGREEMENT = 1e-3
+CAPTURE_AGREEMENT = 1e-9
+
+
+def rise(waves, name, run):
+    """The first rising edge of a host or sequencer line."""
+    time, value = waves["time"], column(waves, name)
+    edges = crossings(time, value, replay.threshold(value), True)
+    if len(edges) == 0:
+        raise MeasureError(f"{name.upper()} never rises in the {run} run")
+    return edges[0]
+
+
+def first_samples(waves, run):
+    """The strobed samples of the first cells, refusing a run that ends before the last of them."""
+    samples = replay.strobed(waves)
+    wanted = CELLS_READ * replay.CHANNELS
+    if len(samples) < wanted:
+        raise MeasureError(f"the {run} run ends at {1e6 * waves['time'][-1]:.4f} us after {len(samples)} of its {wanted} "
+                           f"strobes; it must run {1e9 * replay.ADC_DELAY:.0f} ns past the last")
+    return samples[:wanted]
+
+
+def shared_part(short, long):
+    """Refuse two runs that are not one frame up to the short run's READ.
+
+    The runs may differ only in the hold, so capture and the hold they share
+    must give the same OUT. A difference there means the long run is another
+    frame, and its change is not droop.
+    """
+    read_short, read_long = rise(short, "read", "short-hold"), rise(long, "read", "long-hold")
+    added = read_long - read_short
+    if abs(added - ADDED_HOLD) > HOLD_TOLERANCE:
+        raise MeasureError(f"the long-hold run reads {1e6 * added:.3f} us after the short one, "
+                           f"not {1e6 * ADDED_HOLD:.0f} us")
+    capture_short, capture_long = rise(short, "cap", "short-hold"), rise(long, "cap", "long-hold")
+    if capture_short >= read_short:
+        raise MeasureError("the short-hold run reads before it captures")
+    if abs(capture_long - capture_short) > CAPTURE_AGREEMENT:
+        raise MeasureError(f"capture starts {1e9 * (capture_long - capture_short):+.2f} ns apart in the two runs")
+
+    time = np.union1d(short["time"][short["time"] <= read_short], long["time"][long["time"] <= read_short])
+    difference = at(long["time"], column(long, "out"), time) - at(short["time"], column(short, "out"), time)
+    worst = int(np.argmax(np.abs(difference)))
+    if abs(difference[worst]) > AGREEMENT:
+        raise MeasureError(f"OUT differs by {1e3 * difference[worst]:+.1f} mV at {1e6 * time[worst]:.3f} us between "
+                           f"the two runs before the short one reads, so they are not one frame")
 
 
 def figures(short, long, channels=range(replay.CHANNELS)):
     """Largest change of the first cells' samples between a short and a long hold."""
-    before, after = replay.strobed(short), replay.strobed(long)
-    wanted = CELLS_READ * replay.CHANNELS
-    if len(before) < wanted or len(after) < wanted:
-        raise MeasureError(f"{len(before)} and {len(after)} strobes where each run reads {wanted}")
+    shared_part(short, long)
+    before, after = first_samples(short, "short-hold"), first_samples(long, "long-hold")
+    for channel in channels:
+        source = float(np.mean(column(short, f"vs{channel}")))
+        checks.level(channel, float(np.mean(before[channel::replay.CHANNELS])), source)
     index = np.array([cell * replay.CHANNELS + channel for cell in range(CELLS_READ) for channel in channels])
     change = after[index] - before[index]
     worst = int(np.argmax(np.abs(change)))
@@ -23,7 +73,7 @@ def figures(short, long, channels=range(replay.CHANNELS)):
 
 
 def run(folder, channels):
-    emit_all(figures(read(folder / "droop_short.txt"), read(folder / "droop_long.txt"), channels))
+    emit_all(figures(read(folder / "short" / "droop.txt"), read(folder / "long" / "droop.txt"), channels))
 
 
 if __name__ == "__main__":

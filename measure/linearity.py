@@ -4,16 +4,16 @@
 
 import numpy as np
 
-from . import replay
+from . import checks, replay
 from .waves import MeasureError, at, column, emit_all, main, read
 
 
 def inl_percent(source, replay_values):
     """Largest deviation from the straight-line fit, in percent of the fitted output span."""
     gain, _, residuals = replay.line_fit(source, replay_values)
-    span = abs(gain) * (np.max(source) - np.min(source))
+    span = gain * (np.max(source) - np.min(source))
     if span <= 0:
-        raise MeasureError("the replayed ramp has no span")
+        raise MeasureError("the replayed ramp has no span or runs backwards")
     return 100 * np.max(np.abs(residuals)) / span
 
 
@@ -23,6 +23,7 @@ def figures(waves, channels=range(replay.CHANNELS)):
     result = {}
     for channel in channels:
         source = at(waves["time"], column(waves, f"vs{channel}"), instants)
+        checks.gain(channel, replay.line_fit(source, samples[:, channel])[0])
         result[f"inl_ch{channel}_pct"] = inl_percent(source, samples[:, channel])
     result["inl_pct"] = max(result.values())
     return result

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from . import replay
+from . import checks, replay
 from .waves import at, column, emit_all, main, read
 
 
@@ -26,6 +26,8 @@ def worst(per_channel, key):
 def figures(waves, channels=range(replay.CHANNELS)):
     samples = replay.replayed(waves)
     level = float(np.mean(at(waves["time"], column(waves, "vtest"), waves["time"][-1:])))
+    for channel in channels:
+        checks.level(channel, float(np.mean(samples[:, channel])), level)
     per_channel = [channel_figures(samples[:, channel] - level) for channel in channels]
     result = {
         "spread_mv": 1e3 * worst(per_channel, "spread"),

@@ -4,22 +4,32 @@
 
 import numpy as np
 
+from .checks import VREF
 from .waves import MeasureError, all_channels, column, crossings, emit_all, main, read
 
 BAND = 2e-3
 FINAL_SPAN = 200e-9
+FINAL_TOLERANCE = 20e-3
 
 
 def settle_time(time, release, out, band=BAND):
-    """Time from release until out last leaves the band about its final value."""
+    """Time from release until out last leaves the band about its final value, which must be VREF."""
+    after = time >= release
+    if np.ptp(out[after]) <= band:
+        raise MeasureError(f"OUT never moves after the power-down release (it stays at {out[after][0]:.3f} V)")
     final = float(np.mean(out[time >= time[-1] - FINAL_SPAN]))
-    outside = np.nonzero((np.abs(out - final) > band) & (time >= release))[0]
+    if abs(final - VREF) > FINAL_TOLERANCE:
+        raise MeasureError(f"OUT ends at {final:.4f} V, {1e3 * (final - VREF):+.1f} mV from VREF "
+                           f"where {1e3 * FINAL_TOLERANCE:.0f} mV is allowed")
+    outside = np.nonzero((np.abs(out - final) > band) & after)[0]
     if len(outside) == 0:
         return 0.0, final
-    last = outside[-1]
-    if last + 1 >= len(time):
+
+    # the final value is only one once OUT stays in the band over the span it is taken from
+    settled = outside[-1] + 1
+    if settled >= len(time) or time[settled] > time[-1] - FINAL_SPAN:
         raise MeasureError("OUT has not settled by the end of the run")
-    return float(time[last + 1] - release), final
+    return float(time[settled] - release), final
 
 
 def figures(waves):

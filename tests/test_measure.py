@@ -2,6 +2,7 @@
 # test_measure.py    measurement code on inputs with known answers
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -136,6 +137,37 @@ def test_nonlinearity_is_the_worst_channel_in_either_order():
         assert result["inl_pct"] == pytest.approx(100 * 0.02 * (1 - 33 / 93) / 2, rel=1e-3)
 
 
+def ramp_frame(change=None):
+    """A 0.6 to 1.2 V ramp on every channel, replayed as it is unless change rewrites a channel."""
+    instants = frames.capture_edges()
+    source = lambda time: 0.6 + 0.6 * (time - instants[0]) / (instants[-1] - instants[0])
+    values = np.column_stack([source(instants)] * 4)
+    if change:
+        channel, function = change
+        values[:, channel] = function(values[:, channel])
+    return frames.frame(values, {f"vs{channel}": source for channel in range(4)})
+
+
+def test_straight_ramp_passes_the_channel_checks():
+    assert linearity.figures(ramp_frame())["inl_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("channel, function", [
+    (1, lambda ramp: np.full_like(ramp, 0.91)),
+    (2, lambda ramp: 1.8 - ramp),
+    (3, lambda ramp: 0.65 + 0.5 * (ramp - 0.65)),
+], ids=["dead", "inverted", "half gain"])
+def test_dead_inverted_or_halved_channel_fails_the_linearity(channel, function):
+    with pytest.raises(MeasureError, match=f"channel {channel} replays with gain"):
+        linearity.figures(ramp_frame((channel, function)))
+
+
+def test_inverted_ramp_has_no_nonlinearity():
+    source = np.linspace(0.6, 1.2, 32)
+    with pytest.raises(MeasureError, match="runs backwards"):
+        linearity.inl_percent(source, 1.8 - source)
+
+
 # ---------------------------------------------------------------------------
 # Pedestals
 # ---------------------------------------------------------------------------
@@ -159,6 +191,15 @@ def test_pedestal_frame_takes_the_worst_channel_in_either_order():
         result = pedestal.figures(frames.frame(values, {"vtest": lambda time: np.full_like(time, 0.9)}))
         assert result["odd_even_mv"] == pytest.approx(2.0, abs=1e-6)
         assert result["mean_ch0_mv"] == pytest.approx(1e3 * np.mean(table[:, columns[0]]), abs=1e-6)
+
+
+@pytest.mark.parametrize("channel, level", [(2, 0.65), (1, 0.4), (3, 0.775)], ids=["dead", "inverted", "half gain"])
+def test_dead_inverted_or_halved_channel_fails_the_pedestals(channel, level):
+    # 0.9 V in: a dead channel reads VREF, an inverted one 0.4 V, a halved one 0.775 V
+    values = 0.9 + pedestal_table() * 1e-3
+    values[:, channel] = level + pedestal_table()[:, channel] * 1e-3
+    with pytest.raises(MeasureError, match=f"channel {channel} replays"):
+        pedestal.figures(frames.frame(values, {"vtest": lambda time: np.full_like(time, 0.9)}))
 
 
 # ---------------------------------------------------------------------------
@@ -188,16 +229,16 @@ def test_garbled_file_fails_the_post_script(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Wake-up and droop
+# Wake-up
 # ---------------------------------------------------------------------------
 
-def wake_waves(time_constant, releases=(1e-6,)):
+def wake_waves(time_constant, releases=(1e-6,), final=0.65):
     time = np.arange(0, 6e-6, 1e-9)
     pd = np.full_like(time, 1.8)
     for index, release in enumerate(releases):
         pd[time >= release] = 0.0 if index % 2 == 0 else 1.8
     start = releases[0]
-    out = np.where(time < start, 0.0, 0.65 - 0.65 * np.exp(-(time - start) / time_constant))
+    out = np.where(time < start, 0.0, final - final * np.exp(-(time - start) / time_constant))
     return {"time": time, "v(pd)": pd, "v(out)": out}
 
 
@@ -205,6 +246,7 @@ def test_wake_settles_when_the_exponential_enters_the_band():
     # 0.65 V decaying with 0.2 us enters a 2 mV band after 0.2 us * ln(325)
     result = wake.figures(wake_waves(0.2e-6))
     assert result["settle_us"] == pytest.approx(0.2 * np.log(325), abs=0.002)
+    assert result["final_v"] == pytest.approx(0.65, abs=1e-6)
 
 
 def test_wake_with_two_releases_fails():
@@ -212,16 +254,142 @@ def test_wake_with_two_releases_fails():
         wake.figures(wake_waves(0.2e-6, releases=(1e-6, 2e-6, 3e-6)))
 
 
-def strobe_frame(values):
-    return frames.frame(np.concatenate([values, np.zeros(128 - len(values))]).reshape(32, 4))
+@pytest.mark.parametrize("level", [0.0, 0.65, 1.8])
+def test_stuck_output_fails(level):
+    waves = wake_waves(0.2e-6)
+    waves["v(out)"] = np.full_like(waves["time"], level)
+    with pytest.raises(MeasureError, match="never moves"):
+        wake.figures(waves)
+
+
+@pytest.mark.parametrize("final", [0.62, 0.68])
+def test_output_that_ends_away_from_vref_fails(final):
+    with pytest.raises(MeasureError, match="mV from VREF"):
+        wake.figures(wake_waves(0.2e-6, final=final))
+
+
+def test_small_offset_from_vref_is_the_final_level():
+    result = wake.figures(wake_waves(0.2e-6, final=0.66))
+    assert result["final_v"] == pytest.approx(0.66, abs=1e-6)
+
+
+def test_output_still_moving_at_the_end_fails():
+    # a 30 mV/us ramp through VREF at the end leaves the band within the last 200 ns
+    waves = wake_waves(0.2e-6)
+    time = waves["time"]
+    waves["v(out)"] = waves["v(out)"] + 30e3 * (time - time[-1] + 100e-9) * (time > 3e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        wake.figures(waves)
+
+
+def test_output_slower_than_the_run_fails():
+    # 3 us time constant: 0.65 V less 0.65 V * exp(-5/3) at the end, 123 mV short
+    with pytest.raises(MeasureError, match="from VREF"):
+        wake.figures(wake_waves(3e-6))
+
+
+# ---------------------------------------------------------------------------
+# Droop
+# ---------------------------------------------------------------------------
+
+def droop_frame(values, hold=0.0, source=0.9):
+    """The first eight strobes of a frame replay values, the rest VREF, with every input at source."""
+    sources = {f"vs{channel}": lambda time: np.full_like(time, source) for channel in range(4)}
+    padded = np.concatenate([values, np.full(128 - len(values), 0.65)])
+    return frames.frame(padded.reshape(32, 4), sources, hold=hold)
+
+
+def droop_pair(before, after, source=0.9):
+    return droop_frame(before, source=source), droop_frame(after, droop.ADDED_HOLD, source)
+
+
+def cut(waves, end):
+    keep = waves["time"] <= end
+    return {name: values[keep] for name, values in waves.items()}
 
 
 def test_droop_is_the_largest_change_of_either_sign():
     before = np.full(8, 0.9)
     for change, expected in (([0, 0, 0, 0, 0, -0.003, 0.001, 0], -3.0), ([0, 0.001, 0, 0.003, 0, -0.002, 0, 0], 3.0)):
-        result = droop.figures(strobe_frame(before), strobe_frame(before + np.array(change)))
+        result = droop.figures(*droop_pair(before, before + np.array(change)))
         assert result["hold_mv"] == pytest.approx(abs(expected), abs=1e-6)
         assert result["signed_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_run_cut_before_its_last_strobe_fails():
+    short, long = droop_pair(np.full(8, 0.9), np.full(8, 0.9))
+    short = cut(short, frames.strobes()[7] + 10e-9)
+    with pytest.raises(MeasureError, match="short-hold run ends at 12.5100 us after 7 of its 8 strobes"):
+        droop.figures(short, long)
+
+
+def test_long_run_cut_before_its_last_strobe_fails():
+    short, long = droop_pair(np.full(8, 0.9), np.full(8, 0.9))
+    long = cut(long, frames.strobes(droop.ADDED_HOLD)[7] - 10e-9)
+    with pytest.raises(MeasureError, match="long-hold run ends .* after 7 of its 8 strobes"):
+        droop.figures(short, long)
+
+
+def test_frames_that_differ_before_the_read_fail():
+    # OUT of the long run sits at 1.26 V through capture and hold
+    short, long = droop_pair(np.full(8, 1.2), np.full(8, 1.19), source=1.2)
+    long["v(out)"][(long["time"] > 1e-6) & (long["time"] < 4e-6)] = 1.26
+    with pytest.raises(MeasureError, match=r"OUT differs by \+610.0 mV"):
+        droop.figures(short, long)
+
+
+def test_small_difference_before_the_read_is_kept():
+    short, long = droop_pair(np.full(8, 1.2), np.full(8, 1.19), source=1.2)
+    long["v(out)"][(long["time"] > 1e-6) & (long["time"] < 4e-6)] += 0.5e-3
+    assert droop.figures(short, long, [0])["signed_mv"] == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_long_run_without_the_added_hold_fails():
+    before = np.full(8, 0.9)
+    with pytest.raises(MeasureError, match="0.000 us after the short one"):
+        droop.figures(droop_frame(before), droop_frame(before - 0.01))
+
+
+def test_runs_that_capture_apart_fail():
+    short, long = droop_pair(np.full(8, 0.9), np.full(8, 0.9))
+    long["v(cap)"] = np.roll(long["v(cap)"], 50)
+    with pytest.raises(MeasureError, match="capture starts"):
+        droop.figures(short, long)
+
+
+@pytest.mark.parametrize("replayed", [0.65, 0.1, 0.925])
+def test_dead_inverted_or_halved_channel_fails_the_droop(replayed):
+    # 1.2 V in, replayed at VREF, mirrored about VREF, or at half gain
+    before = np.full(8, 1.2)
+    before[[0, 4]] = replayed
+    with pytest.raises(MeasureError, match="channel 0 replays"):
+        droop.figures(*droop_pair(before, before, source=1.2), [0])
+
+
+def droop_bench():
+    specification = importlib.util.spec_from_file_location("droop_bench", ROOT / "benches" / "droop.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def test_droop_decks_differ_in_the_hold_alone():
+    bench = droop_bench()
+    short, long = (bench.deck(hold, "/h/header.spice", "/h/cells.spice").split("\n") for hold in bench.HOLDS.values())
+    differing = [(one, other) for one, other in zip(short, long) if one != other]
+    assert len(short) == len(long)
+    assert differing[1:] == [(".param added_hold=0", ".param added_hold=150u")]
+    assert short[-3:] == ['.include "/h/header.spice"', ".end", ""]
+    assert not any("$ROOT" in line or line.lower().startswith(".include ") and "/h/" not in line for line in short)
+
+
+def test_droop_deck_links_its_library(tmp_path):
+    bench = droop_bench()
+    text = bench.linked('.model seq_logic d_cosim(simulation = "/X/y.so")'.replace("/X/y.so", str(ROOT / "build" / "logic" / "sca_seq_cosim.so")), tmp_path)
+    assert 'simulation = "./cosim0.so"' in text
+    assert (tmp_path / "cosim0.so").resolve() == (ROOT / "build" / "logic" / "sca_seq_cosim.so").resolve()
+    with pytest.raises(bench.RunError, match="does not exist"):
+        bench.linked('simulation = "/nowhere/nokit.so"', tmp_path)
 
 
 # ---------------------------------------------------------------------------
@@ -240,7 +408,7 @@ def test_one_channel_bench_judges_channel_zero_alone():
 def test_droop_of_one_channel_skips_the_other_slots():
     before = np.full(8, 0.9)
     after = before + np.array([0.001, 0.009, 0.009, 0.009, -0.002, 0.009, 0.009, 0.009])
-    result = droop.figures(strobe_frame(before), strobe_frame(after), [0])
+    result = droop.figures(*droop_pair(before, after), [0])
     assert result["signed_mv"] == pytest.approx(-2.0, abs=1e-6)
 
 
