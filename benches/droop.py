@@ -60,9 +60,10 @@ def deck(hold, header, netlist):
 def linked(text, place):
     """The deck with each d_cosim library linked into the run folder.
 
-    ngspice lowers the case of a model's string parameters, so a library path
-    with a capital letter in it is not found and the sequencer's outputs stay
-    low. A lower-case link beside the deck avoids that.
+    In decks run this way ngspice was seen to lower the case of the library
+    path (the sequencer's smoke deck, from a folder with a capital letter), so
+    the library was not found and the sequencer's outputs stayed low. A
+    lower-case link beside the deck avoids that.
     """
     libraries = []
 

@@ -9,9 +9,10 @@ Usage, from the project root after logic/build.sh:
     python3 tests/cases/seq_smoke.py [--keep DIR]
 
 ngspice does not expand $ROOT inside the d_cosim library path, so the deck
-and cells/sca_seq_io.sp are run from copies with $ROOT replaced. It also
-lowers the case of that path, so the library is linked into the run folder
-and named there by a relative path without capitals.
+and cells/sca_seq_io.sp are run from copies with $ROOT replaced. This deck
+also had that path's case lowered when run from a folder with a capital
+letter, so the library is linked into the run folder and named there by a
+relative path without capitals.
 """
 
 import argparse
