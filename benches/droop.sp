@@ -29,7 +29,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vs0) v(clk) v(cap) v(read) v(valid) v(out)
-tran 1n $&t_stop 0 20n
+tran 1n $&t_stop 0 100n
+rusage all
 wrdata droop.txt v(vs0) v(clk) v(cap) v(read) v(valid) v(out)
 .endc
 
