@@ -19,13 +19,16 @@ differs by more than 1 mV before the short run's READ, whose captures start
 apart or whose reads are not 150 us apart, and it names a run that ends
 before its last strobe.
 
-The first run of the command had no sequencer. ngspice lowers the case of
-the d_cosim library path, the checkout's path held a capital letter, and the
+The first run of the command had no sequencer. In the deck that the command
+wrote, as in the sequencer's smoke deck, ngspice lowered the case of the
+d_cosim library path, the checkout's path held a capital letter, and the
 library did not load, so every sequencer output stayed low while ngspice
 still exited with 0. The command now links the library into each run folder
-under a lower-case name and fails on the load message. The sign-off tool
-writes the path into plain decks unchanged (seen in the wake deck it wrote
-for the same checkout), so those benches need a lower-case project path.
+under a lower-case name and fails on the load message. A deck written by
+the sign-off tool, run from a checkout whose path held a capital letter,
+loaded the library and drove the sequencer's outputs (a short test deck of
+sca_seq_io under ``signoff sim``), so the plain benches are not affected.
+Why the case is lowered in one kind of deck and not the other was not traced.
 
 The table below gives the runs of the corrected bench (schematic, one
 channel, ``signoff sim signoff/gigue_echo.toml droop --corner ff_hot``).
