@@ -4,12 +4,10 @@
 
 import numpy as np
 
-from . import replay
-from .waves import MeasureError, all_channels, emit_all, main, read
+from . import checks, replay
+from .waves import all_channels, emit_all, main, read
 
 BURST_HZ = 2e6
-GAIN_LOW = 0.9
-GAIN_HIGH = 1.05
 
 
 def figures(waves):
@@ -19,8 +17,7 @@ def figures(waves):
     sources = [replay.sine(waves, f"vs{channel}", BURST_HZ) for channel in range(replay.CHANNELS)]
     delay, gains, offsets, errors = replay.aperture_fit(sources, instants, samples)
     for channel, gain in enumerate(gains):
-        if not GAIN_LOW <= gain <= GAIN_HIGH:
-            raise MeasureError(f"channel {channel} replays with gain {gain:.3f}, outside {GAIN_LOW} to {GAIN_HIGH}")
+        checks.gain(channel, gain)
     result = {
         "fit_error_mv": 1e3 * np.sqrt(np.mean(errors ** 2)),
         "even_mv": 1e3 * np.sqrt(np.mean(errors[0::2] ** 2)),

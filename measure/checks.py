@@ -2,10 +2,11 @@
 # checks.py    checks that a channel replays its own input
 # ---------------------------------------------------------------------------
 
-from .burst import GAIN_HIGH, GAIN_LOW
 from .waves import MeasureError
 
 VREF = 0.65
+GAIN_LOW = 0.9
+GAIN_HIGH = 1.05
 
 # A constant input gives no gain, so its replayed level is held to where the
 # gain band puts it about VREF. The margin takes the channel's offset and
