@@ -8,28 +8,39 @@
 * around its final value, and reads 0 where the current is already in the band.
 
 * ---------------------------------------------------------------------------
-* Supplies and power-down
+* Supplies, reference and power-down
 * ---------------------------------------------------------------------------
 
 VDDA    vdda   0  pwl(0 0 20u {vdd})
 VLOAD   vload  0  pwl(0 0 20u {vdd})     $ receiving blocks, apart for the bias current
+VREFS   vrefs  0  pwl(0 0 20u 0.65)
+RREF    vrefs  vref 50
 VPD     pds    0  pulse(0 {vddd} 40u 100p 100p 10u 1)
 RPD     pds    pd 50
 
 * ---------------------------------------------------------------------------
-* Bias and its loads
+* Bias
 * ---------------------------------------------------------------------------
 
 XBIAS   vdda 0 pd ib0 ib1 ib2 ib3 ibuf cgm_bias
+VM0     ib0_amp ib0 0
 
-* Diode-connected PMOS as in the receiving blocks: sca_amp XMPD on IB0 to IB3,
-* out_buffer XPB on IBUF
-VM0     l0     ib0 0
-XL0     l0   l0   vload vload sky130_fd_pr__pfet_01v8 W=15 L=0.5 nf=3 ad=4.35 as=4.35 pd=30.6  ps=30.6
-XL1     ib1  ib1  vload vload sky130_fd_pr__pfet_01v8 W=15 L=0.5 nf=3 ad=4.35 as=4.35 pd=30.6  ps=30.6
-XL2     ib2  ib2  vload vload sky130_fd_pr__pfet_01v8 W=15 L=0.5 nf=3 ad=4.35 as=4.35 pd=30.6  ps=30.6
-XL3     ib3  ib3  vload vload sky130_fd_pr__pfet_01v8 W=15 L=0.5 nf=3 ad=4.35 as=4.35 pd=30.6  ps=30.6
-XLB     ibuf ibuf vload vload sky130_fd_pr__pfet_01v8 W=5  L=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* ---------------------------------------------------------------------------
+* Receiving blocks
+* ---------------------------------------------------------------------------
+
+* The channel amplifiers on IB0 to IB3 are followers of VREF, as in reset,
+* and the buffer on IBUF follows VREF into the ADC's 5 pF. The rest of a
+* channel is left out to keep the run short. Its only device on IBIAS is the
+* clamp bias mirror, with a fortieth of the amplifier's gate area there.
+.include ../cells/sca_amp.sp
+
+XAMP0   vload 0 vref aout0 aout0 ib0_amp pd sca_amp
+XAMP1   vload 0 vref aout1 aout1 ib1 pd sca_amp
+XAMP2   vload 0 vref aout2 aout2 ib2 pd sca_amp
+XAMP3   vload 0 vref aout3 aout3 ib3 pd sca_amp
+XBUF    vload 0 vref out ibuf pd out_buffer
+COUT    out    0  5p
 
 * ---------------------------------------------------------------------------
 * Analysis
