@@ -65,13 +65,13 @@ XMN A ON  B VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58
 XMP A ONB B VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balances the nfet's clock feedthrough
 .ends ch_switch_ref
 
-* S3 releases the summing node 125 ns before a cell connects, while the
-* amplifier runs open loop. Its charge is kept small and a half-size dummy
-* takes the channel charge that B receives, so the output drifts little.
-.subckt ch_switch_reset A B ON ONB VDDA VSS
-XMN A ON  B VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 kohm, resets in 50 ns
-XMP A ONB B VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overlap equal to the nfet's
-XMD B ONB B VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, half the switch
+* S3 opens 125 ns before a cell connects, while the amplifier runs open
+* loop. An nfet with a half-size dummy on B leaves almost no charge on the
+* summing node. A pfet would add only its gate overlap at VREF, which made
+* the output drift by 10 to 25 mV in that gap.
+.subckt ch_switch_reset A B ON ONB VSS
+XMN A ON  B VSS sky130_fd_pr__nfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ 2.5 kohm, resets in 50 ns
+XMD B ONB B VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, half the switch
 .ends ch_switch_reset
 
 * ---------------------------------------------------------------------------
@@ -157,7 +157,7 @@ CPHOB PHOB VSS 60f $ estimated
 XS1 VIN   PL   S1 S1B VDDA VSS ch_switch_lvt
 XST VTEST PL   ST STB VDDA VSS ch_switch_lvt
 XS2 VREF  REFL S2 S2B VDDA VSS ch_switch_ref
-XS3 AOUT  REFL RST S3B VDDA VSS ch_switch_reset
+XS3 AOUT  REFL RST S3B VSS ch_switch_reset
 XS4 AOUT  PL   RDO S4B VDDA VSS ch_switch_lvt
 CPL   PL   VSS 100f $ plate line, estimated
 CREFL REFL VSS 50f  $ reference line, estimated
