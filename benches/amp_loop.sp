@@ -3,31 +3,15 @@ amp_loop: channel amplifier loop gain in reset and readout, readout settling
 * amp_loop.sp    channel amplifier stability and settling
 * ---------------------------------------------------------------------------
 
-.include ../cells/sca_amp.sp
+.include ../cells/sca_channel.sp
 
 * ---------------------------------------------------------------------------
 * Channel pieces around the amplifier
 * ---------------------------------------------------------------------------
 
-* S3, as in the channel
-.subckt loop_switch_reset A B ON ONB VDDA VSS
-XMN A ON  B VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP A ONB B VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD B ONB B VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends loop_switch_reset
-
-* S4, as in the channel
-.subckt loop_switch_output A B ON ONB VDDA VSS
-XMN A ON  B VSS  sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=4 ad=1.02 as=1.53 pd=8.04 ps=12.06
-XMP A ONB B VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=2.04 as=3.06 pd=14.04 ps=21.06
-.ends loop_switch_output
-
-* one storage cell, top plate through its switch to the reference line
-.subckt loop_cell PL REFL TOP EN ENB VDDA VSS
-XMS1 TOP EN  REFL VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 TOP ENB REFL VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC   TOP PL sky130_fd_pr__cap_mim_m3_1 W=10.6 L=10.6
-.ends loop_cell
+* S3 (ch_switch_reset), S4 (ch_switch_lvt) and the storage cell with its
+* driver (ch_cell) are the channel's own subcircuits. The line loads below
+* are estimates of the rest of the channel.
 
 * line loads: reference line, plate line, output and line coupling
 .subckt loop_lines OUT PL REFL VSS
@@ -52,8 +36,8 @@ XAMP  VAMP 0 vref INN OUT ibias PD sca_amp
 * reset: S3 and S4 closed, no cell connected
 .subckt loop_reset VDDA VDDD REFL INN
 XAMP VDDA VDDA VDDD INN out pd on off loop_amp
-XS3  out REFL on off VDDA 0 loop_switch_reset
-XS4  out pl   on off VDDA 0 loop_switch_output
+XS3  out REFL on off 0 ch_switch_reset
+XS4  out pl   on off VDDA 0 ch_switch_lvt
 XL   out pl REFL 0 loop_lines
 .ends loop_reset
 
@@ -63,9 +47,9 @@ XL   out pl REFL 0 loop_lines
 * 300 fF, so the loop gain from there up is the capacitive one.
 .subckt loop_readout VDDA VDDD REFL INN
 XAMP  VDDA VDDA VDDD INN out pd on off loop_amp
-XS3   out REFL off on VDDA 0 loop_switch_reset
-XS4   out pl   on  off VDDA 0 loop_switch_output
-XC    pl REFL top on off VDDA 0 loop_cell
+XS3   out REFL off on 0 ch_switch_reset
+XS4   out pl   on  off VDDA 0 ch_switch_lvt
+XC    pl REFL on on off VDDA 0 ch_cell
 XL    out pl REFL 0 loop_lines
 LHOLD out REFL 1e6
 .ends loop_readout
@@ -99,25 +83,25 @@ II_DI 0 refl_read_i dc 0 ac 1
 * Readout step: a cell holding 0.3 V above VREF is connected after reset
 * ---------------------------------------------------------------------------
 
-* The cell is connected 2 ns after RST falls, so the step starts from VREF.
+* The cell's phase rises 2 ns after RST falls, so the step starts from VREF.
 * The top plate starts at 2 VREF - 0.95 V = 0.35 V.
 
 VAMP vdda_step 0 {vdd}
 VRST rst_source  0 pwl(0 {vddd} 50n {vddd} 50.1n 0)
 VRSB rstb_source 0 pwl(0 0 50n 0 50.1n {vddd})
-VEN  en_source   0 pwl(0 0 52n 0 52.1n {vddd})
-VENB enb_source  0 pwl(0 {vddd} 52n {vddd} 52.1n 0)
+VPH  ph_source   0 pwl(0 0 52n 0 52.1n {vddd})
+VPHB phb_source  0 pwl(0 {vddd} 52n {vddd} 52.1n 0)
 RRST rst_source  rst  50
 RRSB rstb_source rstb 50
-REN  en_source   en   50
-RENB enb_source  enb  50
+RPH  ph_source   ph   50
+RPHB phb_source  phb  50
 
 XAMP_ST vdda vdda_step vddd refl_step out_step pd_step on_step off_step loop_amp
-XS3_ST  out_step refl_step rst rstb vdda 0 loop_switch_reset
-XS4_ST  out_step pl_step   on_step off_step vdda 0 loop_switch_output
-XC_ST   pl_step refl_step top_step en enb vdda 0 loop_cell
+XS3_ST  out_step refl_step rst rstb 0 ch_switch_reset
+XS4_ST  out_step pl_step   on_step off_step vdda 0 ch_switch_lvt
+XC_ST   pl_step refl_step on_step ph phb vdda 0 ch_cell
 XL_ST   out_step pl_step refl_step 0 loop_lines
-.ic v(top_step)=0.35
+.ic v(xc_st.top)=0.35
 
 * ---------------------------------------------------------------------------
 * Analyses and figures
