@@ -19,9 +19,15 @@ RS3 vs3 vin3 50
 .control
 set wr_vecnames
 set wr_singlescale
-save v(pd) v(out)
+save v(pd) v(out) v(xrec.trk)
 tran 1n 6u 0 2n
 wrdata wake.txt v(pd) v(out)
+
+* The clear ends with the largest event after the bias start-up, so a run
+* whose sequencer never arms must fail rather than settle early.
+meas tran armed when v(xrec.trk)=0.8 rise=1
+let arm_us = armed * 1e6
+echo "arm_us = $&arm_us"
 .endc
 
 .end

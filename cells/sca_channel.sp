@@ -118,12 +118,17 @@ XNS1  TRK TSTB S1B  VDDA VSS ch_nand2
 XIS1  S1B  S1   VDDA VSS ch_inv
 XNST  TRK TST  STB  VDDA VSS ch_nand2
 XIST  STB  ST   VDDA VSS ch_inv
-XNS2  TRK CLR  S2B  VDDA VSS ch_nor2
+XNS2  TRK CLRD S2B  VDDA VSS ch_nor2
 XIS2  S2B  S2   VDDA VSS ch_inv
 XIS3  RST  S3B  VDDA VSS ch_inv
 XIS4  RDO  S4B  VDDA VSS ch_inv
 XNW   RDW CLR  WB   VDDA VSS ch_nor2
 XIW   WB   W    VDDA VSS ch_inv
+
+* S2 opens 2 ns after CLR falls, so the reference line is held while the
+* cleared cells turn off and their charge cannot kick the amplifier
+XDC1  CLR   CLRX  VDDA VSS ch_inv_slow
+XDC2  CLRX  CLRD  VDDA VSS ch_inv_slow
 
 * clock gate and splitter, odd and even paths matched
 XNEN  CAP   PDB   ENB  VDDA VSS ch_nand2
