@@ -12,6 +12,7 @@ gigue-echo power: power-down current with CLK running, then readout power
 .control
 save i(vdda) v(vdda)
 tran 1n 19u 0 20n
+rusage all
 
 * power-down with the 20 MHz clock running, then two whole cell periods of readout
 meas tran pd_amps avg i(vdda) from=1u to=2.95u

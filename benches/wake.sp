@@ -21,6 +21,7 @@ set wr_vecnames
 set wr_singlescale
 save v(pd) v(out) v(xrec.trk)
 tran 1n 6u 0 2n
+rusage all
 wrdata wake.txt v(pd) v(out)
 
 * The clear ends with the largest event after the bias start-up, so a run
