@@ -1,19 +1,72 @@
 Frame bench run time
 ====================
 
-The first whole-recorder burst had not finished after 45 minutes at tt, and
-a 3.3 us window of the one-channel frame took six minutes. Each Newton
-iteration cost about 10 ms of device evaluation for about 2,100 transistors
-(plus 7.6 ms to factor the matrix with the default solver), a time point
-took 15 to 25 iterations, and XSPICE had cut the truncation tolerance to 1,
-so every clock edge took some 40 time points. The frame benches now set
-`.option klu xtrtol=7 bypass=1`: KLU factors in about 1 ms, the analog
-truncation tolerance is kept at its usual 7, and device bypass skips the
-evaluation of the many idle transistors, which made the 0.6 us start of the
-one-channel frame five times faster (24.7 s against 2 min 9 s, hand runs of
-the same deck). The rows that judge sca_channel alone run on one channel
-with the recorder's logic, bias, multiplexer and buffer. The number of
-iterations a time point is still high (about 30 in the first 0.2 us of the
-one-channel frame, where everything is powered down and only CLK moves, 18
-over its first 0.6 us, and 15 there with 1 Tohm shunts on every node, all
-hand runs) and its cause is not found yet.
+The first whole-recorder burst had not finished after 45 minutes at tt. The
+frame benches were then moved to KLU with device bypass, which made each
+Newton iteration cheap but took 17 to 31 iterations a time point and let
+held nodes drift (note "Frame solver and its accuracy"). They now run on
+Sparse without bypass, and the cost was taken apart with ngspice's own
+counters (`rusage all`) on the one-channel frame of the linearity bench at
+tt (4,595 equations, 139 us).
+
+Where the time points go
+------------------------
+
+Over the 133 us of readout the frame took about 187 time points a simulated
+microsecond, 47 a 250 ns CLK period. In a period in which no logic output
+moves, the steps run as follows. Each edge of the bench clock is a pair of
+breakpoints, after each of which ngspice restarts at a tenth of the last
+step, so an edge costs about 13 points before the step has doubled back up.
+The maximum step then adds about 5 points a half period. A logic output adds
+a pair of breakpoints through its bridge, and about 14 such edges in each
+16-period cell slot add 12 points a period on average. Device evaluation took
+about 70 % of the time, factoring and solving the rest.
+
+Attempts
+--------
+
+The table lists the runs, each a copy of the linearity bench under
+`signoff sim` at tt with the options named. The machine was shared with
+other runs, so the iteration and time-point counts are the figures to
+compare, not the seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (Sparse, reltol 1e-3)
+     - Time points
+     - Iterations
+     - Analysis (s)
+     - Kept
+   * - bypass, 20 ns maximum step, 0.5 ns clock edges
+     - 30,183
+     - 106,484
+     - 612
+     - no, 0.87 mV error on OUT
+   * - no bypass, 20 ns, 0.5 ns
+     - 30,152
+     - 102,851
+     - 767
+     - no
+   * - no bypass, 100 ns, 0.5 ns
+     - 27,017
+     - 94,869
+     - 572
+     - no
+   * - no bypass, 100 ns, 2 ns readout clock edges
+     - 25,522
+     - 90,502
+     - 546
+     - yes
+   * - the same with Gear integration
+     - 29,531
+     - 102,410
+     - 514
+     - no, more points and 0.095 mV error
+
+A 100 ns maximum step lets the step grow past 20 ns in the quiet half
+periods, and 2 ns readout clock edges let ngspice restart from a larger step
+after each edge. Together they take 12 % of the iterations away, within the
+accuracy of the solver note (0.040 mV on OUT). The rest of the cost is set by
+the number of edges that the readout needs, 1,024 of the clock and about 450
+of the logic, and by evaluating some 700 transistors in every iteration.

@@ -8,6 +8,6 @@ run of the amplifier bench showed the output running from 0.65 V to 0.90 V
 before the cell connected, on its way to the rail. The plate line, and with it every stored
 node of the channel, followed. S3 is now a 1 um nfet with a pfet of equal
 overlap and a half-size dummy on the summing node, which is meant to take up
-most of the channel charge that the switch leaves there. The drift with this switch has
-not been simulated on its own yet, and the burst bench is the run that will
-show it.
+most of the channel charge that the switch leaves there. The drift of that
+switch over the gap was later measured on its own (note "Reset switch pfet
+charge in the readout gap"), and its pfet was then removed.
