@@ -145,3 +145,87 @@ the design as built.
      - A second configuration of kind analog holds sca_channel with its
        layout and the nonlinearity and droop rows.
      - Not built yet (pending with the layout).
+
+3 Findings of the review of the first landing
+---------------------------------------------
+
+The first landing was reviewed on its own runs and on copies of its benches.
+The findings below were each fixed or given a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - Under KLU the frame benches took 17 to 31 Newton iterations a time
+       point and a held top plate drifted by 74 mV at tt. The 1.14 %
+       nonlinearity at ff_hot was this artefact.
+     - serious
+     - Every transient of the recorder runs on Sparse. Device bypass is off,
+       because it moved OUT by up to 0.87 mV against a reference at
+       reltol 1e-4.
+     - Comparison runs of one one-channel frame in the note "Frame solver
+       and its accuracy".
+   * - RV-2
+     - The whole-recorder burst took about an hour of one core, against a
+       budget of 15 minutes, and the frame benches ended at their time-outs.
+     - serious
+     - A 100 ns maximum step and 2 ns readout clock edges, measured with
+       ngspice's counters. Each bench's time-out is set from its measured
+       run time.
+     - The note "Frame bench run time"; the per-bench CPU and the whole
+       sign-off run time in the README.
+   * - RV-3
+     - The droop runs ended before their last strobe, and the long-hold run
+       after ``reset`` was a different frame from the short one.
+     - serious
+     - The droop bench runs one deck twice, each in a fresh ngspice, with
+       nothing but the hold changed. The measurement refuses runs that
+       disagree before the read or end before their last strobe.
+     - Droop bench at ff_hot; pytest cases of a cut run and of two frames
+       that disagree.
+   * - RV-4
+     - The wake-up measurement passed a recorder that never wakes, and the
+       figure was set by a 58 mV glitch on OUT at the end of the clear.
+     - serious
+     - The final level is held to VREF, and a stuck or unsettled output
+       fails. S2 now opens after the cells at the end of the clear, and the
+       bench fails a sequencer that never arms.
+     - Wake bench at every corner; pytest cases of stuck and starved outputs;
+       the note "Output glitch at the end of the clear".
+   * - RV-5
+     - The pedestal, droop and linearity measurements passed a dead or an
+       inverted channel.
+     - serious
+     - One shared check holds each channel's gain within 0.9 to 1.05, or its
+       replayed level near its input.
+     - pytest cases of a dead and an inverted channel for each measurement.
+   * - RV-6
+     - The pending list held one row over every row of the specification, so
+       no missed row could fail CI.
+     - serious
+     - The pending list names each unmet row on its own.
+     - signoff run in CI.
+   * - RV-7
+     - The one-channel frame, the noise bench, the amplifier bench and the
+       start-up bench copied the recorder's wiring or its sizes.
+     - minor
+     - The recorder's shared part is one subcircuit that the top and the
+       one-channel frame instantiate. The amplifier and start-up benches
+       instantiate the channel's and the blocks' own subcircuits.
+     - Flattened netlists of the whole recorder compared before and after;
+       the note "Benches behind the recorder's wiring".
+   * - RV-8
+     - The amplifier bench connected the cell 2 ns after the reset opened,
+       while readout leaves the amplifier open loop for 125 ns. The output
+       drifted by 10 to 25 mV in that gap.
+     - serious
+     - S3 is its nfet and a half-size dummy alone. The drift is 1.1 mV or
+       less at every corner.
+     - amp_gap bench at every corner; the note "Reset switch pfet charge in
+       the readout gap".
