@@ -7,9 +7,22 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOGIC   := build/logic/sca_seq_cosim.so
 
-.PHONY: all logic tables burst sim pytest signoff test clean
+.PHONY: all setup logic tables burst sim pytest signoff test clean
 
 all: logic
+
+# ---------------------------------------------------------------------------
+# Set-up on a fresh machine
+# ---------------------------------------------------------------------------
+
+SETUP := build/setup.done
+
+setup: $(SETUP)
+
+$(SETUP):
+	command -v g++ > /dev/null || { apt-get update -qq && apt-get install -y -qq g++ > /dev/null; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	mkdir -p build && touch $@
 
 # ---------------------------------------------------------------------------
 # Builds
@@ -17,7 +30,7 @@ all: logic
 
 logic: $(LOGIC)
 
-$(LOGIC): logic/sca_seq.sv logic/sca_seq_cosim.sv logic/build.sh
+$(LOGIC): logic/sca_seq.sv logic/sca_seq_cosim.sv logic/build.sh | $(SETUP)
 	bash logic/build.sh
 
 tables:
@@ -37,7 +50,7 @@ sim: $(LOGIC)
 # Tests
 # ---------------------------------------------------------------------------
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(LOGIC)
