@@ -37,7 +37,10 @@ RCK   cks clk 50
 
 * Sparse, not KLU: KLU needs several times the Newton iterations here and
 * lets held storage nodes drift. Device bypass stays off, because it moved
-* the replayed samples by up to 0.87 mV. The analog truncation tolerance is
-* kept at its usual 7 with the XSPICE bridges present. Every edge of a source
-* or a bridge is a breakpoint, so no switching event is stepped over.
-.option sparse xtrtol=7 bypass=0
+* the replayed samples by up to 0.87 mV. The low pivot threshold lets the
+* ordering follow the matrix's structure, since at ss_cold the default one
+* tripled the fill-in and doubled the whole recorder's run time. The analog
+* truncation tolerance is kept at its usual 7 with the XSPICE bridges
+* present. Every edge of a source or a bridge is a breakpoint, so no
+* switching event is stepped over.
+.option sparse xtrtol=7 bypass=0 pivrel=1e-6

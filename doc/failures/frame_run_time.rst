@@ -70,3 +70,20 @@ after each edge. Together they take 12 % of the iterations away, within the
 accuracy of the solver note (0.040 mV on OUT). The rest of the cost is set by
 the number of edges that the readout needs, 1,024 of the clock and about 450
 of the logic, and by evaluating some 700 transistors in every iteration.
+
+Pivot order at ss_cold
+----------------------
+
+The first full sign-off run on these options took 37 minutes of CPU for the
+burst at tt and 75 minutes at ss_cold, with 119,033 and 120,300 iterations.
+The iterations were alike, but Sparse had chosen another pivot order at
+ss_cold, whose fill-in was 32,914 entries against 9,760 at tt, so each
+factorisation took 3.7 times as long. The order is chosen once, at the first
+factorisation, among the pivots that pass the relative threshold (pivrel,
+1e-3 by default), and the values of the slow and cold operating point let a
+poorer order through. The fill-in of the whole recorder at ss_cold (wake
+bench cut to 50 ns) was 34,310 with pivrel at 1e-2, 32,234 at 1e-4 and
+9,532 at 1e-6, and at 1e-6 it was 9,264 to 9,266 at the other four corners.
+With pivrel at 1e-6 the wake bench at ss_cold gave the same figure
+(1.675 us) in 283 s of CPU against 657 s, and the one-channel frame at tt
+gave OUT within 0.1 uV of the run without it, so the frame benches keep it.

@@ -38,6 +38,10 @@ cells 0, 1, 30 and 31 between 4.3 and 5.4 us (hold, before readout).
      - 0.040 mV (0.012 mV)
      - 0.026 mV
      - 0.118 %
+   * - the same with a pivot threshold (pivrel) of 1e-6
+     - 0.040 mV (0.012 mV)
+     - 0.026 mV
+     - 0.118 %
 
 The reference itself gave a nonlinearity of 0.119 %. The tightest rows that
 the frame benches judge are replay_typical (3 mV) and, on the pedestal bench,
@@ -45,6 +49,6 @@ the odd/even stretch row (1 mV), so the options must keep the error under
 0.1 mV. Bypass misses that by a factor of nine, because it skips a device
 whose terminal voltages moved by less than reltol, about 1 mV here, and the
 amplifier's settling is made of such steps. The frame benches therefore run
-on Sparse without bypass, with a 100 ns maximum step and 2 ns edges on the
-readout clock (all runs `signoff sim signoff/gigue_echo.toml linearity
+on Sparse without bypass, with a 100 ns maximum step, 2 ns edges on the
+readout clock and a pivot threshold of 1e-6 (all runs `signoff sim signoff/gigue_echo.toml linearity
 --corner tt` on copies of the benches that also saved the four top plates).

@@ -25,27 +25,44 @@ Each cell switch sits on the reference side of its capacitor. During capture the
 
 ## 2 Results
 
-The table below holds each bench's figure at the typical corner (tt, 1.8 V, 27 C) from `signoff sim signoff/gigue_echo.toml BENCH --corner tt`. Every figure comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from a model.
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from a model. The figures were made by one `signoff run signoff/gigue_echo.toml` on the configuration as committed (the full run), except where the Run column names a `signoff sim` of one bench. The table gives each row's figure at the typical corner (tt, 1.8 V, 27 C) and its worst figure over the corners at which the row is judged.
 
-| Row | Limit | Figure at tt | Run | Source |
+| Row | Limit | Figure at tt | Worst figure (corner) | Run |
 |---|---|---|---|---|
-| replay_typical (burst.fit_error_mv) | 3.0 mV | not measured yet | `signoff run`, in progress when this table was written | schematic |
-| nonlinearity (linearity.inl_pct) | 1 % | not measured yet at tt (0.20 % at ss_cold, 1.14 % at ff_hot) | `signoff run`, corners finished before the stop | schematic, one channel |
-| pedestal_spread (pedestal.spread_mv) | 4 mV | not measured yet | as above | schematic, one channel |
-| droop (droop.hold_mv, ff_hot) | 15 mV | not measured yet | as above | schematic, one channel |
-| wake_up (wake.settle_us) | 2 us | not measured yet | as above | schematic |
-| noise (noise.total_mv) | 0.6 mV | 0.507 mV (0.525 mV at ss_hot) | `signoff sim ... noise --corner tt` and `--corner ss_hot` | schematic, estimate from .noise plus kT/C |
-| readout_power (power.readout_mw) | 1.6 mW | not measured yet | `signoff run`, in progress | schematic |
-| powerdown_current (power.pd_ua) | 1 uA | not measured yet | as above | schematic |
-| amp_stability (amp_loop.phase_margin_deg) | 60 deg min | 85.8 deg | `signoff sim ... amp_loop --corner tt` | schematic |
-| buffer_stability (buffer_loop.phase_margin_deg) | 60 deg min | 73.0 deg | `signoff sim ... buffer_loop --corner tt` | schematic |
-| bias_startup (bias_startup.start_us) | 2 us | 0.061 us | `signoff sim ... bias_startup --corner tt` | schematic |
-| capture_80 (capture80.gain, stretch) | 0.8 min | not measured yet | `signoff run`, in progress | schematic, one channel |
-| model_agreement, logic and flow rows | | not built | | |
+| replay_typical (burst.fit_error_mv) | at most 3.0 mV | 0.290 mV | | full run |
+| replay_corners (burst.fit_error_mv) | at most 6.0 mV | 0.290 mV | SS_COLD_BURST | full run |
+| nonlinearity (linearity.inl_pct) | at most 1 % | 0.113 % | 0.465 % (fs) | full run, one channel |
+| pedestal_spread (pedestal.spread_mv) | at most 4 mV, 8 mismatch samples | 0.166 mV | | full run, one channel |
+| droop (droop.hold_mv) | at most 15 mV, ff_hot | DROOP_TT mV | 2.41 mV (ff_hot) | full run; tt from `signoff sim ... droop --corner tt` |
+| wake_up (wake.settle_us) | at most 2 us | 1.669 us | 1.675 us (ss_cold) | full run |
+| noise (noise.total_mv) | at most 0.6 mV | 0.501 mV | 0.519 mV (ss_hot) | full run, estimate from .noise plus kT/C |
+| readout_power (power.readout_mw) | at most 1.6 mW | 0.649 mW | | full run |
+| powerdown_current (power.pd_ua) | at most 1 uA | 0.079 uA | | full run, CLK at 20 MHz |
+| odd_even (pedestal.odd_even_mv), stretch | at most 1 mV, 8 mismatch samples | 0.058 mV | | full run, one channel |
+| capture_80 (capture80.gain), stretch | at least 0.8 | 0.977 | 0.897 (ss_cold) | full run, one channel |
+| amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | 85.8 deg | 82.5 deg (ss_cold) | full run |
+| buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | 73.0 deg | 71.3 deg (ff_hot) | full run |
+| bias_startup (bias_startup.start_us) | at most 2 us | 0.060 us | 0.089 us (ss_hot) | full run |
+| amp_gap_drift (amp_gap.drift_mv), the project's own row | at most 5 mV | 0.38 mV | 1.09 mV (fs) | `signoff sim ... amp_gap` at each corner |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built | | |
 
-The noise estimate is the root sum of kT/C of a 200 fF cell (144 uV), the reset noise integrated at the summing node (324 uV) and the reset-configuration noise at OUT raised by the readout noise gain (362 uV), all integrated from 10 kHz to 10 GHz.
+The burst at tt replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.284 mV rms on the even cells and 0.296 mV on the odd ones, channel gains of 0.976, and an aperture delay of -0.33 ns common to the recorder. Channel 0, which has the shortest settling before its sample, gives 0.287 mV against 0.263 to 0.318 mV for channels 1 to 3. The noise estimate at tt is the root sum of kT/C of a 200 fF cell, the reset noise at the summing node and the replay path's noise at OUT raised by the readout noise gain, each integrated from 10 kHz to 10 GHz.
 
-The whole-recorder burst had not finished after 45 minutes of one core at tt with ngspice's default settings, far over the 15 minutes budgeted for it. The frame benches now use KLU, device bypass and an analog truncation tolerance of 7, and the rows that judge sca_channel alone run on one channel. With these settings a one-channel linearity run took about 6 minutes at ss_cold and at ff_hot but over 21 minutes at tt and ss_hot, eight runs sharing the machine, and the whole-recorder bursts at all five corners had not finished after 21 minutes in the same `signoff run`. The burst therefore still exceeds its budget of 15 minutes a corner, and the benches carry time-outs (`minutes` in the configuration) that keep a whole `signoff run` inside CI's two hours.
+### 2.1 Simulation cost
+
+The frame benches run on ngspice's Sparse solver without device bypass, with a 100 ns maximum step and 2 ns edges on the readout clock. The design failure notes "Frame solver and its accuracy" and "Frame bench run time" give the comparisons and counters behind that choice. The CPU time of each frame run at tt in the full run is listed below, from ngspice's own counters, while eight runs shared the eight cores.
+
+| Bench | Circuit | CPU at tt |
+|---|---|---|
+| burst | whole recorder, 139 us | 37.1 min (SS_COLD_CPU at ss_cold) |
+| power | whole recorder, 19 us | 12.5 min |
+| wake | whole recorder, 6 us | 5.4 min (11.0 min at ss_cold) |
+| capture80 | one channel, 139 us | 10.5 min |
+| linearity | one channel, 139 us | 7.4 min |
+| pedestal | one channel, 139 us | 6.5 to 9.1 min a sample |
+| droop | one channel, 15 and 165 us | 8.2 min at ff_hot, both runs |
+
+The burst at tt took 119,033 Newton iterations over 32,423 time points on 11,953 equations. The plan's budget is 40 minutes of one core for the burst at each corner and 8 minutes for a one-channel frame. The burst is within it at tt, ss_hot, ff_hot and fs and over it at ss_cold, and capture80, whose capture clock runs at 40 MHz, is over it. Each bench's time-out in the configuration is set from these times with room for a loaded machine. The whole `signoff run` took FULL_RUN_MIN minutes on eight cores, against the specification's aim of 30 minutes for CI and the plan's limit of 90.
 
 Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
