@@ -86,4 +86,4 @@ bench cut to 50 ns) was 34,310 with pivrel at 1e-2, 32,234 at 1e-4 and
 9,532 at 1e-6, and at 1e-6 it was 9,264 to 9,266 at the other four corners.
 With pivrel at 1e-6 the wake bench at ss_cold gave the same figure
 (1.675 us) in 283 s of CPU against 657 s, and the one-channel frame at tt
-gave OUT within 0.1 uV of the run without it, so the frame benches keep it.
+gave OUT within 0.3 uV of the run without it, so the frame benches keep it.
