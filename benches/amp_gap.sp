@@ -42,17 +42,18 @@ RHI   his   hi   50
 * Channel 0 with its bias, multiplexer and buffer
 * ---------------------------------------------------------------------------
 
-XBIAS vdda 0 0 ib0 ib1 ib2 ib3 ibuf cgm_bias
+.include ../cells/gigue_echo.sp
+.include bias_loads.inc
+
+XANALOG vdda 0 0 vref vtest aout vref vref vref hi 0 0 0 out ib0 ib1 ib2 ib3
++ gigue_echo_analog
 XCH vdda 0 vin vref vtest clk aout ib0 0
 + 0 0 0 sel3 sel4 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 rdw rst 0 0 hi 0 sca_channel
-.include bias_loads.inc
 XLOAD1 vdda 0 ib1 absent_bias_load
 XLOAD2 vdda 0 ib2 absent_bias_load
 XLOAD3 vdda 0 ib3 absent_bias_load
-XMUX vdda 0 aout vref vref vref mout hi 0 0 0 out_mux
-XBUF vdda 0 mout out ibuf 0 out_buffer
 COUT out 0 5p $ the ADC's input
 
 * cell 4 holds an input of 0.95 V: top plate at 2 VREF - 0.95 V

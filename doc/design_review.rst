@@ -225,7 +225,7 @@ The findings below were each fixed or given a run.
        while readout leaves the amplifier open loop for 125 ns. The output
        drifted by 10 to 25 mV in that gap.
      - serious
-     - S3 is its nfet and a half-size dummy alone. The drift is 1.1 mV or
+     - S3 is its nfet and a half-size dummy alone. The drift is 1.3 mV or
        less at every corner.
      - amp_gap bench at every corner; the note "Reset switch pfet charge in
        the readout gap".

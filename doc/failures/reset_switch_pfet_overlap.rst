@@ -28,3 +28,8 @@ The drift is -0.38 mV at tt, 0.07 mV at ss_cold, 0.00 mV at ss_hot,
 -1.08 mV at ff_hot and 1.09 mV at fs (the same bench and runs), and the phase
 margin of the amplifier bench stays between 82 and 86 degrees at the five
 corners.
+
+The bench later took the bias, multiplexer and buffer through the recorder's
+own shared part, with its estimated wire loads. It then gave 0.46, 0.03,
+0.03, 1.28 and 0.96 mV at tt, ss_cold, ss_hot, ff_hot and fs (schematic,
+`signoff sim` of the amp_gap bench at each corner).

@@ -43,7 +43,7 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | 85.8 deg | 82.5 deg (ss_cold) | CI run |
 | buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | 73.0 deg | 71.3 deg (ff_hot) | CI run |
 | bias_startup (bias_startup.start_us) | at most 2 us | 0.060 us | 0.089 us (ss_hot) | CI run |
-| amp_gap_drift (amp_gap.drift_mv), the project's own row | at most 5 mV | 0.38 mV | 1.09 mV (fs) | CI run |
+| amp_gap_drift (amp_gap.drift_mv), the project's own row | at most 5 mV | 0.46 mV | 1.28 mV (ff_hot) | `signoff sim ... amp_gap` at each corner, after the CI run, once the bench took the recorder's wire loads |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | |
 
 The burst at tt replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.284 mV rms on the even cells and 0.296 mV on the odd ones, channel gains of 0.976, and an aperture delay of -0.33 ns common to the recorder. Channel 0, which has the shortest settling before its sample, gives 0.287 mV against 0.263 to 0.318 mV for channels 1 to 3. The noise estimate at tt is the root sum of kT/C of a 200 fF cell, the reset noise at the summing node and the replay path's noise at OUT raised by the readout noise gain, each integrated from 10 kHz to 10 GHz.
