@@ -26,7 +26,7 @@ Attempts
 --------
 
 The table lists the runs, each a copy of the linearity bench under
-`signoff sim` at tt with the options named. The machine was shared with
+`signoff sim` at tt with the options named, on the schematic. The machine was shared with
 other runs, so the iteration and time-point counts are the figures to
 compare, not the seconds.
 
@@ -74,7 +74,7 @@ of the logic, and by evaluating some 700 transistors in every iteration.
 Pivot order at ss_cold
 ----------------------
 
-The first full sign-off run on these options took 37 minutes of CPU for the
+The first full sign-off run on these options (schematic) took 37 minutes of CPU for the
 burst at tt and 75 minutes at ss_cold, with 119,033 and 120,300 iterations.
 The iterations were alike, but Sparse had chosen another pivot order at
 ss_cold, whose fill-in was 32,914 entries against 9,760 at tt, so each

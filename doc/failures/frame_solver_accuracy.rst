@@ -51,4 +51,5 @@ whose terminal voltages moved by less than reltol, about 1 mV here, and the
 amplifier's settling is made of such steps. The frame benches therefore run
 on Sparse without bypass, with a 100 ns maximum step, 2 ns edges on the
 readout clock and a pivot threshold of 1e-6 (all runs `signoff sim signoff/gigue_echo.toml linearity
---corner tt` on copies of the benches that also saved the four top plates).
+--corner tt` on copies of the benches that also saved the four top plates,
+all on the schematic).
