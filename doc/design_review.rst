@@ -67,7 +67,9 @@ that work and stands in the pending list (signoff/pending).
      - fatal
      - out_buffer has one native nfet_03v3_nvt pair in a folded-cascode
        first stage.
-     - Buffer bench at both ends of the input range (buffer_loop).
+     - Buffer bench at both ends of the input range (buffer_loop). The
+       buffer sweep bench (buffer_sweep) drives the input over 0.55 to
+       1.25 V and prints the nonlinearity and the loop gain at both ends.
    * - DR-8
      - The clock splitter runs from CLK in power-down and draws about 36 uA.
      - serious
