@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOGIC   := build/logic/sca_seq_cosim.so
 
-.PHONY: all setup logic tables burst sim pytest signoff test clean
+.PHONY: all setup logic tables burst sim crossed pytest signoff test clean
 
 all: logic
 
@@ -45,6 +45,11 @@ burst: $(LOGIC)
 
 sim: $(LOGIC)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Outside CI: each block's short benches at the crossed corners, two runs at a
+# time, results and misses written to doc/crossed_corners.rst.
+crossed: $(LOGIC)
+	$(PYTHON) corners/crossed.py
 
 # ---------------------------------------------------------------------------
 # Tests
