@@ -6,8 +6,9 @@ CONFIG  := signoff/gigue_echo.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 LOGIC   := build/logic/sca_seq_cosim.so
+GDS     := build/gds/sca_channel.gds
 
-.PHONY: all setup logic tables burst sim crossed pytest signoff test clean
+.PHONY: all setup logic layout tables burst sim crossed pytest signoff test clean
 
 all: logic
 
@@ -21,7 +22,7 @@ setup: $(SETUP)
 
 $(SETUP):
 	command -v g++ > /dev/null || { apt-get update -qq && apt-get install -y -qq g++ > /dev/null; }
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
 	mkdir -p build && touch $@
 
 # ---------------------------------------------------------------------------
@@ -32,6 +33,11 @@ logic: $(LOGIC)
 
 $(LOGIC): logic/sca_seq.sv logic/sca_seq_cosim.sv logic/build.sh | $(SETUP)
 	bash logic/build.sh
+
+layout: $(GDS)
+
+$(GDS): layout/sca_channel.py | $(SETUP)
+	$(PYTHON) layout/sca_channel.py $@
 
 tables:
 	$(PYTHON) tables/gmid.py
@@ -58,10 +64,10 @@ crossed: $(LOGIC)
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(LOGIC)
+signoff: $(LOGIC) $(GDS)
 	signoff run $(CONFIG)
 
-test: $(LOGIC)
+test: $(LOGIC) $(GDS)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"

@@ -1,0 +1,780 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# sca_channel.py    gdstk layout of one sampling channel
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+# ---------------------------------------------------------------------------
+# Layers and rules
+# ---------------------------------------------------------------------------
+
+LAYER = {
+    "nwell": (64, 20),  "diff":  (65, 20),  "tap":   (65, 44),
+    "poly":  (66, 20),  "licon": (66, 44),  "npc":   (95, 20),
+    "li":    (67, 20),  "mcon":  (67, 44),  "met1":  (68, 20),
+    "via1":  (68, 44),  "met2":  (69, 20),  "via2":  (69, 44),
+    "met3":  (70, 20),  "via3":  (70, 44),  "met4":  (71, 20),
+    "capm":  (89, 44),  "nsdm":  (93, 44),  "psdm":  (94, 20),
+    "lvtn":  (125, 44),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN   = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+GRID       = 0.005
+END        = 0.29      # diffusion beyond the outer gates
+GAP        = 0.66      # diffusion to diffusion between devices
+PAD        = 0.48      # gate pad reach left of a device
+RAIL_LI    = -0.40     # rail edges in device coordinates
+RAIL_M1    = -0.33
+ROW_Y      = 0.81      # rail-side diffusion edge above the rail's outer edge
+TRACK      = 0.26      # met2 track width
+PITCH      = 0.50      # track pitch
+BAND_PITCH = 0.80      # phase-line pitch
+CAP_SIDE   = 10.6      # MIM side, from the schematic
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+# ---------------------------------------------------------------------------
+# Canvas with mirror frames
+# ---------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self):
+        self.shapes = []
+        self.labels = []
+        self.frame = (0.0, 0.0, 1)
+
+    def at(self, ox, oy, sy=1):
+        outer = self
+        class Frame:
+            def __enter__(self):
+                self.saved = outer.frame
+                fx, fy, fs = outer.frame
+                outer.frame = (fx + ox, fy + fs * oy, fs * sy)
+            def __exit__(self, *args):
+                outer.frame = self.saved
+        return Frame()
+
+    def pt(self, x, y):
+        fx, fy, fs = self.frame
+        return fx + x, fy + fs * y
+
+    def rect(self, layer, x0, y0, x1, y1):
+        ax, ay = self.pt(x0, y0)
+        bx, by = self.pt(x1, y1)
+        box = (snap(min(ax, bx)), snap(min(ay, by)), snap(max(ax, bx)), snap(max(ay, by)))
+        if box[2] - box[0] <= 0 or box[3] - box[1] <= 0:
+            raise ValueError(f"empty {layer} box {box}")
+        self.shapes.append((layer, box))
+
+    def label(self, layer, text, x, y):
+        gx, gy = self.pt(x, y)
+        self.labels.append((layer, text, snap(gx), snap(gy)))
+
+
+cv = Canvas()
+
+
+# ---------------------------------------------------------------------------
+# Vias and wires, absolute coordinates
+# ---------------------------------------------------------------------------
+
+def via1(x, y):
+    cv.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    cv.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    cv.rect("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(x, y):
+    cv.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cv.rect("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    cv.rect("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def via3(x, y):
+    cv.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cv.rect("met3", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+    cv.rect("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def hwire(layer, x0, x1, y, width):
+    cv.rect(layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+def vwire(layer, x, y0, y1, width):
+    cv.rect(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def stack(x, y, top):
+    """Via stack from a met1 rail up to met3 or met4, two cuts side by side."""
+    for dx in (-0.25, 0.25):
+        via1(x + dx, y)
+        via2(x + dx, y)
+        if top == "met4":
+            via3(x + dx, y)
+    cv.rect("met2", x - 0.5, y - 0.14, x + 0.5, y + 0.14)
+    cv.rect("met3", x - 0.5, y - 0.165, x + 0.5, y + 0.165)
+    if top == "met4":
+        cv.rect("met4", x - 0.5, y - 0.165, x + 0.5, y + 0.165)
+
+
+def pin(layer, text, x, y):
+    cv.rect(PIN[layer], x - 0.05, y - 0.05, x + 0.05, y + 0.05)
+    cv.label(layer, text, x, y)
+
+
+# ---------------------------------------------------------------------------
+# MOSFET
+# ---------------------------------------------------------------------------
+
+def licon_rows(w):
+    count = int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+    span = (count - 1) * 0.34 + 0.17
+    y0 = snap((w - span) / 2 - GRID / 2)
+    return [snap(y0 + k * 0.34) for k in range(count)]
+
+
+def mos(kind, w, l, nf, cols, gates, rail, lvt=False):
+    """One device in its own frame: rail side at y = 0, channel side up.
+    Returns its diffusion length and the terminals that need a channel stub."""
+    split = len(set(gates)) > 1
+    inner = 0.35 if split else 0.29
+    gate_x = [snap(END + i * (l + inner)) for i in range(nf)]
+    length = snap(2 * END + nf * l + (nf - 1) * inner)
+    col_x = [0.145] + [snap(gate_x[i] + l + inner / 2) for i in range(nf - 1)] + [snap(length - 0.145)]
+    assert len(cols) == nf + 1 and len(gates) in (1, nf)
+    terminals = []
+
+    cv.rect("diff", 0, 0, length, w)
+    rows = licon_rows(w)
+    mcons = rows[::2]
+
+    # source and drain columns
+    for x, net in zip(col_x, cols):
+        for y in rows:
+            cv.rect("licon", x - 0.085, y, x + 0.085, y + 0.17)
+        top = rows[-1] + 0.17 + 0.09
+        bottom = rows[0] - 0.09
+        for y in mcons:
+            cv.rect("mcon", x - 0.085, y, x + 0.085, y + 0.17)
+        m1_top = mcons[-1] + 0.17 + 0.06
+        m1_bottom = mcons[0] - 0.06
+        if net == rail:
+            bottom = RAIL_LI - 0.05
+            m1_bottom = RAIL_M1 - 0.05
+        else:
+            terminals.append((net, x, m1_bottom))
+        cv.rect("li", x - 0.085, bottom, x + 0.085, top)
+        cv.rect("met1", x - 0.115, m1_bottom, x + 0.115, m1_top)
+
+    # gates
+    if not split:
+        for x in gate_x:
+            cv.rect("poly", x, -0.13, x + l, w + 0.13)
+        cv.rect("poly", -PAD, w + 0.13, gate_x[-1] + l, w + 0.46)
+        cv.rect("licon", -0.40, w + 0.21, -0.23, w + 0.38)
+        cv.rect("npc", -0.50, w + 0.11, -0.13, w + 0.48)
+        cv.rect("li", -0.43, w + 0.13, -0.20, w + 0.46)
+        cv.rect("mcon", -0.40, w + 0.21, -0.23, w + 0.38)
+        cv.rect("met1", -0.43, w + 0.15, -0.20, w + 0.44)
+        terminals.append((gates[0], -0.315, w + 0.15))
+    else:
+        for x, net in zip(gate_x, gates):
+            c = x + l / 2
+            cv.rect("poly", x, -0.13, x + l, w + 0.49)
+            cv.rect("licon", c - 0.085, w + 0.24, c + 0.085, w + 0.41)
+            cv.rect("li", c - 0.115, w + 0.16, c + 0.115, w + 0.49)
+            cv.rect("mcon", c - 0.085, w + 0.24, c + 0.085, w + 0.41)
+            cv.rect("met1", c - 0.115, w + 0.18, c + 0.115, w + 0.47)
+            terminals.append((net, c, w + 0.18))
+        cv.rect("npc", gate_x[0] + l / 2 - 0.185, w + 0.14, gate_x[-1] + l / 2 + 0.185, w + 0.51)
+
+    if lvt:
+        cv.rect("lvtn", gate_x[0] - 0.18, -0.18, gate_x[-1] + l + 0.18, w + 0.18)
+    return length, terminals
+
+
+# ---------------------------------------------------------------------------
+# Row pair: n row, channel of met2 tracks, p row
+# ---------------------------------------------------------------------------
+
+class Block:
+    def __init__(self, tracks, left=0.9):
+        """tracks: bottom to top, each a net name or (net, pitch before it)."""
+        self.tracks = [t if isinstance(t, tuple) else (t, PITCH) for t in tracks]
+        self.devices = []
+        self.feeds = []
+        self.cursor = left
+        self.x0 = 0.0
+        self.well = "VDDA"
+        self.wells = []
+        self.extend_to = {}
+
+    # placement
+    def n(self, w, l, cols, gates, nf=1, lvt=False):
+        self._add("n", w, l, nf, cols, gates, lvt)
+
+    def p(self, w, l, cols, gates, nf=1, lvt=False):
+        self._add("p", w, l, nf, cols, gates, lvt)
+
+    def _add(self, row, w, l, nf, cols, gates, lvt):
+        gates = gates if isinstance(gates, list) else [gates]
+        split = len(set(gates)) > 1
+        inner = 0.35 if split else 0.29
+        length = snap(2 * END + nf * l + (nf - 1) * inner)
+        x = snap(self.cursor + (0.3 if split else PAD))
+        self.devices.append(dict(row=row, x=x, w=w, l=l, nf=nf, cols=cols,
+                                 gates=gates, lvt=lvt, well=self.well, length=length))
+        self.cursor = snap(x + length + GAP - PAD)
+
+    def feed(self, row, net):
+        """A met1 drop from a row's rail to the channel track of the same net."""
+        x = snap(self.cursor + 0.3)
+        self.feeds.append((row, net, x, self.well))
+        self.cursor = snap(x + 0.3)
+
+    def space(self, dx):
+        self.cursor = snap(self.cursor + dx)
+
+    def set_well(self, net):
+        self.well = net
+
+    # geometry
+    def plan(self):
+        wn = max(d["w"] for d in self.devices if d["row"] == "n")
+        wp = max(d["w"] for d in self.devices if d["row"] == "p")
+        self.wn, self.wp = wn, wp
+        self.yn = ROW_Y
+        base = snap(self.yn + wn + 0.52 + 0.3)
+        self.track_y = {}
+        y = base + 0.2 - PITCH
+        for net, pitch in self.tracks:
+            y = snap(y + pitch)
+            if net:
+                self.track_y[net] = y
+        self.yc1 = snap(y + 0.3)
+        self.yp = snap(self.yc1 + wp + 0.52 + 0.3)
+        self.height = snap(self.yp + 0.92)
+        self.x1 = snap(self.cursor + 0.3)
+
+    def extend(self, net, x):
+        self.extend_to.setdefault(net, []).append(x)
+
+    def draw(self, ox, oy, sy=1, label_tracks=()):
+        self.origin = (ox, oy, sy)
+        vias = {}
+        with cv.at(ox, oy, sy):
+            self._rails()
+            for d in self.devices:
+                if d["row"] == "n":
+                    with cv.at(d["x"], self.yn, 1):
+                        _, terms = mos("n", d["w"], d["l"], d["nf"], d["cols"], d["gates"], "VSS", d["lvt"])
+                    for net, x, y in terms:
+                        self._stub(vias, net, d["x"] + x, self.yn + y, up=True)
+                else:
+                    with cv.at(d["x"], self.yp, -1):
+                        _, terms = mos("p", d["w"], d["l"], d["nf"], d["cols"], d["gates"], d["well"], d["lvt"])
+                    for net, x, y in terms:
+                        self._stub(vias, net, d["x"] + x, self.yp - y, up=False)
+            for row, net, x, well in self.feeds:
+                if row == "n":
+                    self._stub(vias, net, x, 0.3, up=True)
+                else:
+                    self._stub(vias, net, x, self.yp + 0.5, up=False)
+            for net, xs in vias.items():
+                xs = xs + self.extend_to.get(net, [])
+                y = self.track_y[net]
+                cv.rect("met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+            for net, xs in self.extend_to.items():
+                if net not in vias:
+                    y = self.track_y[net]
+                    cv.rect("met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+            for net in label_tracks:
+                xs = vias[net]
+                cv.label("met2", net, xs[0], self.track_y[net])
+        self.vias = vias
+
+    def _stub(self, vias, net, x, y, up):
+        if net not in self.track_y:
+            raise KeyError(f"no track for {net}")
+        yt = self.track_y[net]
+        band = getattr(self, "band", None)
+        if up:
+            reach = max(yt, band[1]) if band and net in band[2] else yt
+            cv.rect("met1", x - 0.115, y, x + 0.115, reach + 0.16)
+        else:
+            reach = min(yt, band[0]) if band and net in band[2] else yt
+            cv.rect("met1", x - 0.115, reach - 0.16, x + 0.115, y)
+        cv.rect("via1", x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
+        cv.rect("met1", x - 0.13, yt - 0.16, x + 0.13, yt + 0.16)
+        vias.setdefault(net, []).append(x)
+
+    def _rails(self):
+        x0, x1 = self.x0, self.x1
+
+        # substrate rail and n row implant
+        cv.rect("tap", x0 + 0.2, 0.07, x1 - 0.2, 0.41)
+        cv.rect("li", x0 + 0.2, 0.07, x1 - 0.2, 0.41)
+        cv.rect("met1", x0, 0.0, x1, 0.48)
+        cv.rect("psdm", x0, -0.055, x1, 0.535)
+        self._contacts(x0 + 0.2, x1 - 0.2, 0.155)
+        cv.rect("nsdm", x0, 0.535, x1, snap(self.yn + self.wn + 0.125))
+
+        # wells, each with its own rail
+        groups = []
+        for d in self.devices:
+            if d["row"] != "p":
+                continue
+            lo, hi = d["x"] - PAD, d["x"] + d["length"]
+            if groups and groups[-1][0] == d["well"]:
+                groups[-1][2] = hi
+            else:
+                groups.append([d["well"], lo, hi])
+        for row, net, x, well in self.feeds:
+            for g in groups:
+                if row == "p" and g[0] == well and g[1] - 1 < x < g[2] + 1:
+                    g[1], g[2] = min(g[1], x - 0.3), max(g[2], x + 0.3)
+        yp = self.yp
+        cv.rect("psdm", x0, snap(yp - self.wp - 0.125), x1, snap(yp + 0.275))
+        self.wells = []
+        for i, (net, lo, hi) in enumerate(groups):
+            lo = x0 if i == 0 else snap(lo - 0.3)
+            hi = x1 if i == len(groups) - 1 else snap(hi + 0.3)
+            well_lo = lo if i == 0 else lo - 0.38
+            well_hi = hi if i == len(groups) - 1 else hi + 0.38
+            cv.rect("tap", lo + 0.2, yp + 0.40, hi - 0.2, yp + 0.74)
+            cv.rect("li", lo + 0.2, yp + 0.40, hi - 0.2, yp + 0.74)
+            cv.rect("met1", lo, yp + 0.33, hi, yp + 0.81)
+            cv.rect("nsdm", lo, yp + 0.275, hi, yp + 0.865)
+            cv.rect("nwell", well_lo, snap(yp - self.wp - 0.18), well_hi, yp + 0.92)
+            self._contacts(lo + 0.2, hi - 0.2, yp + 0.485)
+            self.wells.append((net, lo, hi))
+
+    def _contacts(self, x0, x1, y):
+        count = int((x1 - x0 - 0.4) / 0.34)
+        start = snap(x0 + (x1 - x0 - (count - 1) * 0.34 - 0.17) / 2)
+        for k in range(count):
+            x = snap(start + k * 0.34)
+            cv.rect("licon", x, y, x + 0.17, y + 0.17)
+            if k % 2 == 0:
+                cv.rect("mcon", x, y, x + 0.17, y + 0.17)
+
+    # absolute coordinates of block points
+    def at(self, x, y):
+        ox, oy, sy = self.origin
+        return snap(ox + x), snap(oy + sy * y)
+
+    def ty(self, net):
+        return self.at(0, self.track_y[net])[1]
+
+    def rail_y(self, which):
+        return self.at(0, 0.24 if which == "VSS" else self.yp + 0.57)[1]
+
+
+# ---------------------------------------------------------------------------
+# Gates on VDDA, one transistor a slot
+# ---------------------------------------------------------------------------
+
+def inv(b, a, y, slow=False):
+    if slow:
+        b.n(0.42, 1.0, [y, "VSS"], a)
+        b.p(0.84, 1.0, [y, "VDDA"], a)
+    else:
+        b.n(0.5, 0.15, [y, "VSS"], a)
+        b.p(1.0, 0.15, [y, "VDDA"], a)
+
+
+def inv_drive(b, a, y):
+    b.n(1.0, 0.15, ["VSS", y, "VSS"], a, nf=2)
+    b.p(2.0, 0.15, ["VDDA", y, "VDDA"], a, nf=2)
+
+
+def nand2(b, a, c, y, name):
+    b.n(0.84, 0.15, [y, name], a)
+    b.n(0.84, 0.15, [name, "VSS"], c)
+    b.p(1.0, 0.15, [y, "VDDA"], a)
+    b.p(1.0, 0.15, [y, "VDDA"], c)
+
+
+def nor2(b, a, c, y, name):
+    b.n(0.5, 0.15, [y, "VSS"], a)
+    b.n(0.5, 0.15, [y, "VSS"], c)
+    b.p(2.0, 0.15, [y, name], a)
+    b.p(2.0, 0.15, [name, "VDDA"], c)
+
+
+# ---------------------------------------------------------------------------
+# Storage cell tile
+# ---------------------------------------------------------------------------
+
+BAND = ["PHO", "PHOB", "PHEB", "PHE"]
+
+
+def cell_block(even):
+    ph, phb = ("PHE", "PHEB") if even else ("PHO", "PHOB")
+    tracks = [(BAND[0], 0.5)] + [(net, BAND_PITCH) for net in BAND[1:]] + \
+             [("SEL", BAND_PITCH), "SL", "X", "ENB", "EN", ("REFL", 0.7), ("TOP", 0.7)]
+    b = Block(tracks, left=0.6)
+    b.n(0.42, 0.15, ["SEL", "SL"], phb)
+    b.p(0.42, 0.15, ["SEL", "SL"], ph)
+    b.n(0.84, 0.15, ["ENB", "X"], ph)
+    b.n(0.84, 0.15, ["X", "VSS"], "SL")
+    b.p(0.84, 0.15, ["ENB", "VDDA"], "SL")
+    b.p(1.68, 0.15, ["ENB", "VDDA"], ph)
+    b.n(1.0, 0.15, ["EN", "VSS"], "ENB")
+    b.p(2.0, 0.15, ["EN", "VDDA"], "ENB")
+    b.n(2.0, 0.5, ["TOP", "REFL"], "EN")
+    b.p(2.0, 0.5, ["TOP", "REFL"], "ENB")
+    b.plan()
+    b.band = (b.track_y["PHO"], b.track_y["PHE"], BAND)
+    return b
+
+
+# ---------------------------------------------------------------------------
+# Phase driver half, drawn for the even phase and mirrored for the odd
+# ---------------------------------------------------------------------------
+
+def driver_half():
+    tracks = ["IN", "FB", "W", "PI", "NX1", "D1", "DLY", "NX2", "PB", "PH", "PHB"]
+    b = Block(tracks)
+    nor2(b, "IN", "FB", "PI", "NX1")
+    inv(b, "PI", "D1", slow=True)
+    inv(b, "D1", "DLY", slow=True)
+    nor2(b, "PI", "W", "PB", "NX2")
+    inv_drive(b, "PB", "PH")
+    inv_drive(b, "PH", "PHB")
+    b.plan()
+    return b
+
+
+# ---------------------------------------------------------------------------
+# Clock gate, splitter and write gate
+# ---------------------------------------------------------------------------
+
+def control_block():
+    tracks = ["PD", "CLR", "RDW", "CAP", "CLK", "PDB", "GX1", "ENB", "EN", "GX2",
+              "CKB", "GX3", "NE", "NO", "WB", "WX", "W", "VDDA", "VSS"]
+    b = Block(tracks)
+    inv(b, "PD", "PDB")
+    nand2(b, "CAP", "PDB", "ENB", "GX1")
+    inv(b, "ENB", "EN")
+    nand2(b, "CLK", "EN", "CKB", "GX2")
+    nand2(b, "CKB", "EN", "NO", "GX3")
+    b.n(0.84, 0.15, ["CKB", "NE"], "VDDA")
+    b.p(1.0, 0.15, ["CKB", "NE"], "VSS")
+    b.feed("n", "VSS")
+    b.feed("p", "VDDA")
+    nor2(b, "RDW", "CLR", "WB", "WX")
+    inv(b, "WB", "W")
+    b.plan()
+    return b
+
+
+# ---------------------------------------------------------------------------
+# Switches, decode, plate-line clamp and amplifier
+# ---------------------------------------------------------------------------
+
+def switch_lvt(b, a, c, on, onb):
+    b.n(3.0, 0.15, [c, a, c, a, c], on, nf=4, lvt=True)
+    b.p(6.0, 0.35, [c, a, c, a, c], onb, nf=4, lvt=True)
+
+
+def clamp(b):
+    b.p(1.5, 0.5, ["VG", "VDDA"], "IBIAS")
+    b.n(1.0, 0.5, ["VG", "VR"], "VG", lvt=True)
+    b.n(5.0, 0.5, ["VSS", "VR", "VSS", "VR", "VSS"], "VR", nf=4, lvt=True)
+    b.n(0.42, 0.15, ["VG", "VSS"], "PD")
+    b.n(2.0, 0.5, ["VDDA", "PL"], "VG", lvt=True)
+
+
+def amplifier(b):
+    # bias and power-down
+    b.n(0.42, 0.15, ["APDB", "VSS"], "PD")
+    b.p(0.84, 0.15, ["APDB", "VDDA"], "PD")
+    b.p(0.84, 0.15, ["IBIAS", "VDDA"], "APDB")
+    b.p(0.84, 0.15, ["VBP2", "VDDA"], "APDB")
+    b.n(0.42, 0.15, ["VBN1", "VSS"], "PD")
+    b.n(0.42, 0.15, ["VBN2", "VSS"], "PD")
+    b.n(0.42, 0.15, ["MIR", "VSS"], "PD")
+    b.p(5.0, 0.5, ["IBIAS", "VDDA", "IBIAS", "VDDA"], "IBIAS", nf=3)
+    b.p(3.0, 0.5, ["VBN1", "VDDA"], "IBIAS")
+    b.n(0.5, 1.0, ["VBN1", "VSS"], "VBN1")
+    b.n(0.5, 1.0, ["VBP2", "VSS"], "VBN1")
+    b.p(5.0, 0.5, ["VBP2", "BIASP"], "VBP2")
+    b.p(2.0, 2.0, ["BIASP", "VDDA"], "VBP2")
+    b.p(3.0, 0.5, ["VBN2", "VDDA"], "IBIAS")
+    b.n(1.0, 0.5, ["VBN2", "BIASN"], "VBN2")
+    b.n(0.5, 4.0, ["BIASN", "VSS"], "VBN2")
+
+    # folding mirror, cascodes and current sources, pairs side by side
+    b.n(3.0, 1.0, ["FOLD1", "VSS"], "MIR")
+    b.n(3.0, 1.0, ["FOLD2", "VSS"], "MIR")
+    b.n(3.0, 0.5, ["MIR", "FOLD1"], "VBN2")
+    b.n(3.0, 0.5, ["AOUT", "FOLD2"], "VBN2")
+    b.p(11.0, 0.5, ["TOP1", "VDDA"], "IBIAS")
+    b.p(11.0, 0.5, ["TOP2", "VDDA"], "IBIAS")
+    b.p(7.5, 0.5, ["TOP1", "MIR", "TOP1"], "VBP2", nf=2)
+    b.p(7.5, 0.5, ["TOP2", "AOUT", "TOP2"], "VBP2", nf=2)
+    b.p(5.0, 0.5, ["VDDA", "TAIL", "VDDA", "TAIL", "VDDA"], "IBIAS", nf=4)
+
+    # input pair in its own well, ABBA with a dummy at each end
+    b.space(3.0)
+    b.set_well("TAIL")
+    b.feed("p", "TAIL")
+    b.p(8.0, 0.5, ["FOLD1", "FOLD1", "TAIL", "FOLD2", "TAIL", "FOLD1", "FOLD1"],
+        ["TAIL", "VREF", "REFL", "REFL", "VREF", "TAIL"], nf=6, lvt=True)
+    b.set_well("VDDA")
+
+
+def right_block():
+    tracks = ["REFL", "VREF", "AOUT", "PL", "VIN", "VTEST", "S1", "S1B", "ST", "STB",
+              "S2", "S2B", "RST", "S3B", "RDO", "S4B", "TRK", "TST", "TSTB", "NX1", "NX2",
+              "NX3", "CLR", "CLRX", "CLRD", "PD", "VG", "VR", "IBIAS", "APDB", "VBN1",
+              "VBP2", "BIASP", "VBN2", "BIASN", "MIR", "FOLD1", "FOLD2", "TOP1", "TOP2",
+              "TAIL", "VDDA"]
+    b = Block(tracks)
+
+    # steering switches
+    switch_lvt(b, "VIN", "PL", "S1", "S1B")
+    switch_lvt(b, "VTEST", "PL", "ST", "STB")
+    switch_lvt(b, "AOUT", "PL", "RDO", "S4B")
+    b.n(2.0, 0.15, ["REFL", "VREF", "REFL"], "S2", nf=2)
+    b.p(2.0, 0.15, ["VREF", "REFL"], "S2B")
+    b.n(1.0, 0.15, ["AOUT", "REFL"], "RST")
+    b.n(0.5, 0.15, ["REFL", "REFL"], "S3B")
+
+    # control decode
+    inv(b, "TST", "TSTB")
+    nand2(b, "TRK", "TSTB", "S1B", "NX1")
+    inv(b, "S1B", "S1")
+    nand2(b, "TRK", "TST", "STB", "NX2")
+    inv(b, "STB", "ST")
+    nor2(b, "TRK", "CLRD", "S2B", "NX3")
+    inv(b, "S2B", "S2")
+    inv(b, "RST", "S3B")
+    inv(b, "RDO", "S4B")
+    inv(b, "CLR", "CLRX", slow=True)
+    inv(b, "CLRX", "CLRD", slow=True)
+
+    # plate-line clamp, with room beside it
+    b.space(2.0)
+    clamp(b)
+    b.feed("p", "VDDA")
+    b.space(6.0)
+
+    amplifier(b)
+    b.plan()
+    return b
+
+
+# ---------------------------------------------------------------------------
+# Channel
+# ---------------------------------------------------------------------------
+
+CELLS = 32
+SEL_X = 1.9       # select riser, between the latch devices
+
+
+def mim(x0, y0):
+    side = CAP_SIDE
+    cv.rect("capm", x0, y0, x0 + side, y0 + side)
+    cv.rect("met4", x0 + 0.1, y0 + 0.1, x0 + side - 0.1, y0 + side - 0.1)
+    count = int((side - 1.0 - 0.2) / 0.8) + 1
+    start = (side - (count - 1) * 0.8 - 0.2) / 2
+    for i in range(count):
+        for j in range(count):
+            x, y = x0 + start + i * 0.8, y0 + start + j * 0.8
+            cv.rect("via3", x, y, x + 0.2, y + 0.2)
+
+
+def channel():
+    even, odd = cell_block(True), cell_block(False)
+    half = driver_half()
+    ctrl = control_block()
+    right = right_block()
+    pitch = snap(even.x1)
+    axis = (even.track_y["PHOB"] + even.track_y["PHEB"]) / 2
+
+    # horizontal plan
+    x_ctrl = 4.0
+    x_half = snap(x_ctrl + ctrl.x1 + 7.5)
+    x_jog1 = snap(x_half + half.x1 + 0.8)
+    x_jog2 = snap(x_jog1 + 1.0)
+    x_array = snap(x_jog2 + 1.5)
+    x_end = snap(x_array + CELLS * pitch)
+    x_pl, x_pd_r, x_clr_r = x_end + 2.0, x_end + 3.2, x_end + 4.0
+    x_vss_r, x_vdd_r = x_end + 5.2, x_end + 6.6
+    x_right = snap(x_end + 8.0)
+    x_a, x_b, x_w = x_half - 0.8, x_half - 1.6, x_half - 2.4
+    x_ne, x_no = x_half - 3.2, x_half - 4.0
+    x_vss_l, x_vdd_l = x_half - 5.2, x_half - 6.4
+    x_pd_l, x_clr_l = x_ctrl - 1.0, x_ctrl - 2.0
+
+    # vertical plan
+    y_array = snap(-axis)
+    y_right = snap(y_array + even.track_y["REFL"] - right.track_y["REFL"])
+    y_ctrl = snap(-ctrl.track_y["W"])
+    cap_y0 = snap(y_array + even.height + 1.2)
+    cap_y1 = snap(cap_y0 + CAP_SIDE)
+
+    # cell array, even cells on the high phase
+    tiles = []
+    for i in range(CELLS):
+        b = even if i % 2 == 0 else odd
+        x = snap(x_array + i * pitch)
+        for net in BAND + ["REFL"]:
+            b.extend_to[net] = [b.x0 + 0.2, b.x1 - 0.2]
+        b.extend_to["SEL"] = [SEL_X]
+        b.draw(x, y_array)
+        tiles.append((b, x))
+
+    # storage capacitors and their top-plate risers
+    bottom_array = y_array - 0.055
+    y_sel_pin = snap(bottom_array - 1.0)
+    cap_x = snap((pitch - CAP_SIDE) / 2)
+    cv.rect("met3", x_array - 0.6, cap_y0 - 0.6, x_pl + 0.5, cap_y1 + 0.6)
+    for i, (b, x) in enumerate(tiles):
+        top_vias = sorted(b.vias["TOP"])
+        xt = snap(x + (top_vias[0] + top_vias[1]) / 2)
+        yt = b.ty("TOP")
+        via2(xt, yt)
+        cv.rect("met3", xt - 0.3, yt - 0.3, xt + 0.3, yt + 0.3)
+        via3(xt, yt)
+        mim(x + cap_x, cap_y0)
+        xs = min(xt, x + cap_x + CAP_SIDE - 0.8)
+        cv.rect("met4", min(xs, xt) - 0.3, yt - 0.3, max(xs, xt) + 0.3, yt + 0.3)
+        vwire("met4", xs, yt, cap_y0 + 0.5, 0.6)
+
+        xs_sel = snap(x + SEL_X)
+        ys = b.ty("SEL")
+        via2(xs_sel, ys)
+        vwire("met3", xs_sel, ys, y_sel_pin, 0.4)
+        pin("met3", f"SEL{i}", xs_sel, y_sel_pin + 0.2)
+
+    # phase driver halves, mirrored about the axis between the phase lines
+    half.extend_to = {"IN": [-(x_half - x_ne)], "FB": [-(x_half - x_b)],
+                      "DLY": [-(x_half - x_a)], "W": [-(x_half - x_w)],
+                      "PH": [x_jog1 - x_half], "PHB": [x_jog2 - x_half]}
+    half.draw(x_half, -0.24, 1)
+    even_ty = {net: half.ty(net) for net in half.track_y}
+    even_rails = (half.rail_y("VSS"), half.rail_y("VDDA"))
+    half.draw(x_half, 0.24, -1)
+    odd_ty = {net: half.ty(net) for net in half.track_y}
+    odd_rails = (half.rail_y("VSS"), half.rail_y("VDDA"))
+
+    # phase lines, equal in length and width
+    band_y = {net: snap(y_array + even.track_y[net]) for net in BAND}
+    pairs = [(even_ty["PH"], x_jog1, band_y["PHE"]), (even_ty["PHB"], x_jog2, band_y["PHEB"]),
+             (odd_ty["PH"], x_jog1, band_y["PHO"]), (odd_ty["PHB"], x_jog2, band_y["PHOB"])]
+    for y_from, xj, y_to in pairs:
+        via2(xj, y_from)
+        vwire("met3", xj, y_from, y_to, 0.4)
+        via2(xj, y_to)
+        hwire("met2", x_jog1 - 0.3, x_array + 0.1, y_to, TRACK)
+
+    # cross-coupled delay taps and the write gate
+    via2(x_a, even_ty["DLY"]); via2(x_a, odd_ty["FB"]); vwire("met3", x_a, even_ty["DLY"], odd_ty["FB"], 0.4)
+    via2(x_b, even_ty["FB"]); via2(x_b, odd_ty["DLY"]); vwire("met3", x_b, even_ty["FB"], odd_ty["DLY"], 0.4)
+    via2(x_w, even_ty["W"]); via2(x_w, odd_ty["W"]); vwire("met3", x_w, even_ty["W"], odd_ty["W"], 0.4)
+
+    # clock gate and splitter
+    ctrl.extend_to = {"NE": [ctrl.x1 + 0.5], "NO": [ctrl.x1 + 0.5], "W": [ctrl.x1 + 0.5],
+                      "PD": [-(x_ctrl - x_pd_l)], "CLR": [-(x_ctrl - x_clr_l)]}
+    ctrl.draw(x_ctrl, y_ctrl, 1, label_tracks=("CAP", "CLK", "RDW"))
+    for net, xj, y_to in (("NE", x_ne, even_ty["IN"]), ("NO", x_no, odd_ty["IN"])):
+        y = ctrl.ty(net)
+        hwire("met2", x_ctrl + ctrl.x1, xj + 0.2, y, TRACK)
+        via2(xj, y)
+        vwire("met3", xj, y, y_to, 0.4)
+        via2(xj, y_to)
+    y = ctrl.ty("W")
+    hwire("met2", x_ctrl + ctrl.x1, x_w + 0.2, y, TRACK)
+    via2(x_w, y)
+
+    # switches, decode, clamp and amplifier
+    right.extend_to = {"REFL": [-0.2], "PL": [-(x_right - x_pl)], "PD": [-(x_right - x_pd_r)],
+                       "CLR": [-(x_right - x_clr_r)]}
+    right.draw(x_right, y_right, 1,
+               label_tracks=("VIN", "VTEST", "VREF", "AOUT", "IBIAS", "TRK", "TST", "RST", "RDO"))
+    hwire("met2", x_end - 0.2, x_right + 0.2, right.ty("REFL"), TRACK)
+    via2(x_pl, right.ty("PL"))
+    vwire("met3", x_pl, right.ty("PL"), cap_y0, 0.6)
+
+    # bottom buses for PD and CLR, and the ground bus
+    bottoms = [y_array - 0.055, odd_rails[1] - 0.6, y_ctrl - 0.1, y_right - 0.1, y_sel_pin]
+    y_clr = snap(min(bottoms) - 1.0)
+    y_pd = snap(y_clr - 0.7)
+    y_vss = snap(y_pd - 1.5)
+    for net, y, xl, xr, yl, yr in (("CLR", y_clr, x_clr_l, x_clr_r, ctrl.ty("CLR"), right.ty("CLR")),
+                                   ("PD", y_pd, x_pd_l, x_pd_r, ctrl.ty("PD"), right.ty("PD"))):
+        hwire("met2", xl - 0.2, xr + 0.2, y, TRACK)
+        for xj, yj in ((xl, yl), (xr, yr)):
+            via2(xj, yj)
+            vwire("met3", xj, yj, y, 0.4)
+            via2(xj, y)
+        pin("met3", net, xl, (yl + y) / 2)
+    hwire("met3", x_vss_l - 0.5, x_vss_r + 0.5, y_vss, 1.0)
+    pin("met3", "VSS", x_vss_l, y_vss)
+
+    # supply straps and the VDDA bus
+    tops = [cap_y1 + 0.6, even_rails[1] + 0.6, y_ctrl + ctrl.height, y_right + right.height]
+    y_vdd = snap(max(tops) + 1.5)
+    hwire("met4", x_vdd_l - 0.6, x_vdd_r + 0.6, y_vdd, 1.2)
+    pin("met4", "VDDA", x_vdd_l, y_vdd)
+
+    vss_left = [even_rails[0], ctrl.rail_y("VSS")]
+    vdd_left = [even_rails[1], odd_rails[1], ctrl.rail_y("VDDA")]
+    hwire("met1", x_half, x_vss_l - 0.5, even_rails[0], 0.48)
+    hwire("met1", x_half, x_vdd_l - 0.6, even_rails[1], 0.48)
+    hwire("met1", x_half, x_vdd_l - 0.6, odd_rails[1], 0.48)
+    hwire("met1", x_ctrl + ctrl.x1, x_vss_l + 0.5, ctrl.rail_y("VSS"), 0.48)
+    hwire("met1", x_ctrl + ctrl.x1, x_vdd_l + 0.6, ctrl.rail_y("VDDA"), 0.48)
+    for y in vss_left:
+        stack(x_vss_l, y, "met3")
+    vwire("met3", x_vss_l, max(vss_left), y_vss, 0.8)
+    for y in vdd_left:
+        stack(x_vdd_l, y, "met4")
+    vwire("met4", x_vdd_l, min(vdd_left), y_vdd, 1.0)
+
+    arr_vss, arr_vdd = tiles[0][0].rail_y("VSS"), tiles[0][0].rail_y("VDDA")
+    hwire("met1", x_end, x_vss_r + 0.5, arr_vss, 0.48)
+    hwire("met1", x_end, x_vdd_r + 0.6, arr_vdd, 0.48)
+    hwire("met1", x_right, x_vss_r - 0.5, right.rail_y("VSS"), 0.48)
+    hwire("met1", x_right, x_vdd_r - 0.6, right.rail_y("VDDA"), 0.48)
+    for y in (arr_vss, right.rail_y("VSS")):
+        stack(x_vss_r, y, "met3")
+    vwire("met3", x_vss_r, max(arr_vss, right.rail_y("VSS")), y_vss, 0.8)
+    for y in (arr_vdd, right.rail_y("VDDA")):
+        stack(x_vdd_r, y, "met4")
+    vwire("met4", x_vdd_r, min(arr_vdd, right.rail_y("VDDA")), y_vdd, 1.0)
+
+
+# ---------------------------------------------------------------------------
+# GDS
+# ---------------------------------------------------------------------------
+
+def write(path):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = lib.new_cell("sca_channel")
+    for layer, (x0, y0, x1, y1) in cv.shapes:
+        number, kind = LAYER[layer] if isinstance(layer, str) else layer
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+    for layer, text, x, y in cv.labels:
+        number, kind = LABEL[layer]
+        top.add(gdstk.Label(text, (x, y), layer=number, texttype=kind))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(path))
+
+
+if __name__ == "__main__":
+    channel()
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sca_channel.gds")
+    write(out)
+    print(f"{out}: {len(cv.shapes)} shapes, {len(cv.labels)} labels")
