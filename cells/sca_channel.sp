@@ -99,7 +99,6 @@ XMP3 EN  ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4
 XMS1 TOP EN  REFL VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 kohm at VREF, tau 1.2 ns
 XMS2 TOP ENB REFL VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedthrough against the nfet
 XC   TOP PL sky130_fd_pr__cap_mim_m3_1 W=10.6 L=10.6 $ 200 fF at the low capacitance corner
-CB   PL VSS 4f $ bottom plate to substrate, estimated
 .ends ch_cell
 
 * ---------------------------------------------------------------------------
@@ -153,10 +152,6 @@ XDEB PHE    PHEB VDDA VSS ch_inv_drive
 XPO  POI W  POB  VDDA VSS ch_nor2
 XDO  POB    PHO  VDDA VSS ch_inv_drive
 XDOB PHO    PHOB VDDA VSS ch_inv_drive
-CPHE  PHE  VSS 60f $ phase line, estimated
-CPHEB PHEB VSS 60f $ estimated
-CPHO  PHO  VSS 60f $ estimated
-CPHOB PHOB VSS 60f $ estimated
 
 * steering switches
 XS1 VIN   PL   S1 S1B VDDA VSS ch_switch_lvt
@@ -164,9 +159,6 @@ XST VTEST PL   ST STB VDDA VSS ch_switch_lvt
 XS2 VREF  REFL S2 S2B VDDA VSS ch_switch_ref
 XS3 AOUT  REFL RST S3B VSS ch_switch_reset
 XS4 AOUT  PL   RDO S4B VDDA VSS ch_switch_lvt
-CPL   PL   VSS 100f $ plate line, estimated
-CREFL REFL VSS 50f  $ reference line, estimated
-CX    PL   REFL 5f  $ coupling of the two lines, estimated
 
 * plate-line clamp, onset near 0.43 V at one replica gate-source drop. It
 * carries 8 nA at VREF and, by its subthreshold slope, about 0.2 uA at 0.55 V,

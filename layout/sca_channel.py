@@ -80,6 +80,7 @@ class Canvas:
 
 
 cv = Canvas()
+DEBUG = __import__('os').environ.get('LAYOUT_DEBUG', '')
 
 
 # ---------------------------------------------------------------------------
@@ -141,7 +142,7 @@ def licon_rows(w):
     return [snap(y0 + k * 0.34) for k in range(count)]
 
 
-def mos(kind, w, l, nf, cols, gates, rail, lvt=False):
+def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False):
     """One device in its own frame: rail side at y = 0, channel side up.
     Returns its diffusion length and the terminals that need a channel stub."""
     split = len(set(gates)) > 1
@@ -196,6 +197,9 @@ def mos(kind, w, l, nf, cols, gates, rail, lvt=False):
             terminals.append((net, c, w + 0.18))
         cv.rect("npc", gate_x[0] + l / 2 - 0.185, w + 0.14, gate_x[-1] + l / 2 + 0.185, w + 0.51)
 
+    if dummies:
+        cv.rect("poly", -0.08 - l, -0.13, -0.08, w + 0.13)
+        cv.rect("poly", length + 0.08, -0.13, length + 0.08 + l, w + 0.13)
     if lvt:
         cv.rect("lvtn", gate_x[0] - 0.18, -0.18, gate_x[-1] + l + 0.18, w + 0.18)
     return length, terminals
@@ -221,17 +225,18 @@ class Block:
     def n(self, w, l, cols, gates, nf=1, lvt=False):
         self._add("n", w, l, nf, cols, gates, lvt)
 
-    def p(self, w, l, cols, gates, nf=1, lvt=False):
-        self._add("p", w, l, nf, cols, gates, lvt)
+    def p(self, w, l, cols, gates, nf=1, lvt=False, dummies=False):
+        self._add("p", w, l, nf, cols, gates, lvt, dummies)
 
-    def _add(self, row, w, l, nf, cols, gates, lvt):
+    def _add(self, row, w, l, nf, cols, gates, lvt, dummies=False):
         gates = gates if isinstance(gates, list) else [gates]
         split = len(set(gates)) > 1
         inner = 0.35 if split else 0.29
         length = snap(2 * END + nf * l + (nf - 1) * inner)
         x = snap(self.cursor + (0.3 if split else PAD))
         self.devices.append(dict(row=row, x=x, w=w, l=l, nf=nf, cols=cols,
-                                 gates=gates, lvt=lvt, well=self.well, length=length))
+                                 gates=gates, lvt=lvt, well=self.well, length=length,
+                                 dummies=dummies))
         self.cursor = snap(x + length + GAP - PAD)
 
     def feed(self, row, net):
@@ -280,7 +285,8 @@ class Block:
                         self._stub(vias, net, d["x"] + x, self.yn + y, up=True)
                 else:
                     with cv.at(d["x"], self.yp, -1):
-                        _, terms = mos("p", d["w"], d["l"], d["nf"], d["cols"], d["gates"], d["well"], d["lvt"])
+                        _, terms = mos("p", d["w"], d["l"], d["nf"], d["cols"], d["gates"], d["well"], d["lvt"],
+                                       d["dummies"])
                     for net, x, y in terms:
                         self._stub(vias, net, d["x"] + x, self.yp - y, up=False)
             for row, net, x, well in self.feeds:
@@ -299,6 +305,9 @@ class Block:
             for net in label_tracks:
                 xs = vias[net]
                 cv.label("met2", net, xs[0], self.track_y[net])
+            if DEBUG:
+                for net, xs in vias.items():
+                    cv.label("met2", f"{DEBUG}{len(cv.labels)}_{net}", xs[0], self.track_y[net])
         self.vias = vias
 
     def _stub(self, vias, net, x, y, up):
@@ -524,12 +533,14 @@ def amplifier(b):
     b.p(7.5, 0.5, ["TOP2", "AOUT", "TOP2"], "VBP2", nf=2)
     b.p(5.0, 0.5, ["VDDA", "TAIL", "VDDA", "TAIL", "VDDA"], "IBIAS", nf=4)
 
-    # input pair in its own well, ABBA with a dummy at each end
+    # input pair in its own well, ABBA between dummy poly fingers
     b.space(3.0)
     b.set_well("TAIL")
     b.feed("p", "TAIL")
-    b.p(8.0, 0.5, ["FOLD1", "FOLD1", "TAIL", "FOLD2", "TAIL", "FOLD1", "FOLD1"],
-        ["TAIL", "VREF", "REFL", "REFL", "VREF", "TAIL"], nf=6, lvt=True)
+    b.space(0.6)
+    b.p(8.0, 0.5, ["FOLD1", "TAIL", "FOLD2", "TAIL", "FOLD1"], ["VREF", "REFL", "REFL", "VREF"],
+        nf=4, lvt=True, dummies=True)
+    b.space(0.6)
     b.set_well("VDDA")
 
 
@@ -665,6 +676,8 @@ def channel():
     half.draw(x_half, -0.24, 1)
     even_ty = {net: half.ty(net) for net in half.track_y}
     even_rails = (half.rail_y("VSS"), half.rail_y("VDDA"))
+    half.extend_to.update({"IN": [-(x_half - x_no)], "FB": [-(x_half - x_a)],
+                           "DLY": [-(x_half - x_b)]})
     half.draw(x_half, 0.24, -1)
     odd_ty = {net: half.ty(net) for net in half.track_y}
     odd_rails = (half.rail_y("VSS"), half.rail_y("VDDA"))
@@ -729,9 +742,10 @@ def channel():
     hwire("met4", x_vdd_l - 0.6, x_vdd_r + 0.6, y_vdd, 1.2)
     pin("met4", "VDDA", x_vdd_l, y_vdd)
 
-    vss_left = [even_rails[0], ctrl.rail_y("VSS")]
+    vss_left = [ctrl.rail_y("VSS")]
     vdd_left = [even_rails[1], odd_rails[1], ctrl.rail_y("VDDA")]
-    hwire("met1", x_half, x_vss_l - 0.5, even_rails[0], 0.48)
+    stack(x_half + 0.5, even_rails[0], "met3")
+    vwire("met3", x_half + 0.5, even_rails[0], y_vss, 0.8)
     hwire("met1", x_half, x_vdd_l - 0.6, even_rails[1], 0.48)
     hwire("met1", x_half, x_vdd_l - 0.6, odd_rails[1], 0.48)
     hwire("met1", x_ctrl + ctrl.x1, x_vss_l + 0.5, ctrl.rail_y("VSS"), 0.48)
