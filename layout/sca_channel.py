@@ -291,7 +291,7 @@ class Block:
                         self._stub(vias, net, d["x"] + x, self.yp - y, up=False)
             for row, net, x, well in self.feeds:
                 if row == "n":
-                    self._stub(vias, net, x, 0.3, up=True)
+                    self._stub(vias, net, x, 0.3, up=True, feed=True)
                 else:
                     self._stub(vias, net, x, self.yp + 0.5, up=False)
             for net, xs in vias.items():
@@ -310,11 +310,11 @@ class Block:
                     cv.label("met2", f"{DEBUG}{len(cv.labels)}_{net}", xs[0], self.track_y[net])
         self.vias = vias
 
-    def _stub(self, vias, net, x, y, up):
+    def _stub(self, vias, net, x, y, up, feed=False):
         if net not in self.track_y:
             raise KeyError(f"no track for {net}")
         yt = self.track_y[net]
-        band = getattr(self, "band", None)
+        band = None if feed else getattr(self, "band", None)
         if up:
             reach = max(yt, band[1]) if band and net in band[2] else yt
             cv.rect("met1", x - 0.115, y, x + 0.115, reach + 0.16)
@@ -365,6 +365,16 @@ class Block:
             cv.rect("nwell", well_lo, snap(yp - self.wp - 0.18), well_hi, yp + 0.92)
             self._contacts(lo + 0.2, hi - 0.2, yp + 0.485)
             self.wells.append((net, lo, hi))
+
+        # supply wells split by another well are joined on met2
+        supply = [(lo, hi) for net, lo, hi in self.wells if net == "VDDA"]
+        if len(supply) > 1:
+            y = yp + 0.57
+            cv.rect("met2", supply[0][1] - 1.0, y - 0.14, supply[-1][0] + 1.0, y + 0.14)
+            for lo, hi in supply:
+                for x in (lo + 0.6, hi - 0.6):
+                    if supply[0][1] - 1.0 <= x <= supply[-1][0] + 1.0:
+                        cv.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     def _contacts(self, x0, x1, y):
         count = int((x1 - x0 - 0.4) / 0.34)
@@ -428,9 +438,11 @@ BAND = ["PHO", "PHOB", "PHEB", "PHE"]
 
 def cell_block(even):
     ph, phb = ("PHE", "PHEB") if even else ("PHO", "PHOB")
-    tracks = [(BAND[0], 0.5)] + [(net, BAND_PITCH) for net in BAND[1:]] + \
-             [("SEL", BAND_PITCH), "SL", "X", "ENB", "EN", ("REFL", 0.7), ("TOP", 0.7)]
-    b = Block(tracks, left=0.6)
+    tracks = [("SHIELD", 0.5)] + [(net, BAND_PITCH) for net in BAND] + \
+             [("VSS", BAND_PITCH), "SEL", "SL", "X", "ENB", "EN", ("REFL", 0.7), ("TOP", 0.7)]
+    b = Block(tracks, left=0.3)
+    b.feed("n", "SHIELD")
+    b.feed("n", "VSS")
     b.n(0.42, 0.15, ["SEL", "SL"], phb)
     b.p(0.42, 0.15, ["SEL", "SL"], ph)
     b.n(0.84, 0.15, ["ENB", "X"], ph)
@@ -504,14 +516,28 @@ def clamp(b):
 
 
 def amplifier(b):
+    # input pair in its own well, ABBA between dummy poly fingers
+    b.space(3.0)
+    b.set_well("TAIL")
+    b.feed("p", "TAIL")
+    b.space(0.6)
+    b.p(8.0, 0.5, ["FOLD1", "TAIL", "FOLD2", "TAIL", "FOLD1"], ["VREF", "REFL", "REFL", "VREF"],
+        nf=4, lvt=True, dummies=True)
+    b.space(3.6)
+    b.set_well("VDDA")
+
+    # tail source, folding mirror, cascodes and current sources, pairs side by side
+    b.p(5.0, 0.5, ["VDDA", "TAIL", "VDDA", "TAIL", "VDDA"], "IBIAS", nf=4)
+    b.n(3.0, 1.0, ["FOLD1", "VSS"], "MIR")
+    b.n(3.0, 1.0, ["FOLD2", "VSS"], "MIR")
+    b.n(3.0, 0.5, ["MIR", "FOLD1"], "VBN2")
+    b.n(3.0, 0.5, ["AOUT", "FOLD2"], "VBN2")
+    b.p(11.0, 0.5, ["TOP1", "VDDA"], "IBIAS")
+    b.p(11.0, 0.5, ["TOP2", "VDDA"], "IBIAS")
+    b.p(7.5, 0.5, ["TOP1", "MIR", "TOP1"], "VBP2", nf=2)
+    b.p(7.5, 0.5, ["TOP2", "AOUT", "TOP2"], "VBP2", nf=2)
+
     # bias and power-down
-    b.n(0.42, 0.15, ["APDB", "VSS"], "PD")
-    b.p(0.84, 0.15, ["APDB", "VDDA"], "PD")
-    b.p(0.84, 0.15, ["IBIAS", "VDDA"], "APDB")
-    b.p(0.84, 0.15, ["VBP2", "VDDA"], "APDB")
-    b.n(0.42, 0.15, ["VBN1", "VSS"], "PD")
-    b.n(0.42, 0.15, ["VBN2", "VSS"], "PD")
-    b.n(0.42, 0.15, ["MIR", "VSS"], "PD")
     b.p(5.0, 0.5, ["IBIAS", "VDDA", "IBIAS", "VDDA"], "IBIAS", nf=3)
     b.p(3.0, 0.5, ["VBN1", "VDDA"], "IBIAS")
     b.n(0.5, 1.0, ["VBN1", "VSS"], "VBN1")
@@ -521,45 +547,33 @@ def amplifier(b):
     b.p(3.0, 0.5, ["VBN2", "VDDA"], "IBIAS")
     b.n(1.0, 0.5, ["VBN2", "BIASN"], "VBN2")
     b.n(0.5, 4.0, ["BIASN", "VSS"], "VBN2")
-
-    # folding mirror, cascodes and current sources, pairs side by side
-    b.n(3.0, 1.0, ["FOLD1", "VSS"], "MIR")
-    b.n(3.0, 1.0, ["FOLD2", "VSS"], "MIR")
-    b.n(3.0, 0.5, ["MIR", "FOLD1"], "VBN2")
-    b.n(3.0, 0.5, ["AOUT", "FOLD2"], "VBN2")
-    b.p(11.0, 0.5, ["TOP1", "VDDA"], "IBIAS")
-    b.p(11.0, 0.5, ["TOP2", "VDDA"], "IBIAS")
-    b.p(7.5, 0.5, ["TOP1", "MIR", "TOP1"], "VBP2", nf=2)
-    b.p(7.5, 0.5, ["TOP2", "AOUT", "TOP2"], "VBP2", nf=2)
-    b.p(5.0, 0.5, ["VDDA", "TAIL", "VDDA", "TAIL", "VDDA"], "IBIAS", nf=4)
-
-    # input pair in its own well, ABBA between dummy poly fingers
-    b.space(3.0)
-    b.set_well("TAIL")
-    b.feed("p", "TAIL")
-    b.space(0.6)
-    b.p(8.0, 0.5, ["FOLD1", "TAIL", "FOLD2", "TAIL", "FOLD1"], ["VREF", "REFL", "REFL", "VREF"],
-        nf=4, lvt=True, dummies=True)
-    b.space(0.6)
-    b.set_well("VDDA")
+    b.n(0.42, 0.15, ["APDB", "VSS"], "PD")
+    b.p(0.84, 0.15, ["APDB", "VDDA"], "PD")
+    b.p(0.84, 0.15, ["IBIAS", "VDDA"], "APDB")
+    b.p(0.84, 0.15, ["VBP2", "VDDA"], "APDB")
+    b.n(0.42, 0.15, ["VBN1", "VSS"], "PD")
+    b.n(0.42, 0.15, ["VBN2", "VSS"], "PD")
+    b.n(0.42, 0.15, ["MIR", "VSS"], "PD")
 
 
 def right_block():
-    tracks = ["REFL", "VREF", "AOUT", "PL", "VIN", "VTEST", "S1", "S1B", "ST", "STB",
+    tracks = ["REFL", "VREF", "TAIL", "FOLD1", "FOLD2", "AOUT", "PL", "VIN", "VTEST", "S1", "S1B", "ST", "STB",
               "S2", "S2B", "RST", "S3B", "RDO", "S4B", "TRK", "TST", "TSTB", "NX1", "NX2",
               "NX3", "CLR", "CLRX", "CLRD", "PD", "VG", "VR", "IBIAS", "APDB", "VBN1",
-              "VBP2", "BIASP", "VBN2", "BIASN", "MIR", "FOLD1", "FOLD2", "TOP1", "TOP2",
-              "TAIL", "VDDA"]
+              "VBP2", "BIASP", "VBN2", "BIASN", "MIR", "TOP1", "TOP2", "VDDA"]
     b = Block(tracks)
 
-    # steering switches
-    switch_lvt(b, "VIN", "PL", "S1", "S1B")
-    switch_lvt(b, "VTEST", "PL", "ST", "STB")
-    switch_lvt(b, "AOUT", "PL", "RDO", "S4B")
+    # reference and reset switches beside the input pair, to keep REFL short
     b.n(2.0, 0.15, ["REFL", "VREF", "REFL"], "S2", nf=2)
     b.p(2.0, 0.15, ["VREF", "REFL"], "S2B")
     b.n(1.0, 0.15, ["AOUT", "REFL"], "RST")
     b.n(0.5, 0.15, ["REFL", "REFL"], "S3B")
+    amplifier(b)
+
+    # plate-line switches
+    switch_lvt(b, "VIN", "PL", "S1", "S1B")
+    switch_lvt(b, "VTEST", "PL", "ST", "STB")
+    switch_lvt(b, "AOUT", "PL", "RDO", "S4B")
 
     # control decode
     inv(b, "TST", "TSTB")
@@ -579,8 +593,6 @@ def right_block():
     clamp(b)
     b.feed("p", "VDDA")
     b.space(6.0)
-
-    amplifier(b)
     b.plan()
     return b
 
@@ -640,7 +652,7 @@ def channel():
     for i in range(CELLS):
         b = even if i % 2 == 0 else odd
         x = snap(x_array + i * pitch)
-        for net in BAND + ["REFL"]:
+        for net in BAND + ["SHIELD", "VSS", "REFL"]:
             b.extend_to[net] = [b.x0 + 0.2, b.x1 - 0.2]
         b.extend_to["SEL"] = [SEL_X]
         b.draw(x, y_array)
