@@ -314,12 +314,12 @@ class Block:
         if net not in self.track_y:
             raise KeyError(f"no track for {net}")
         yt = self.track_y[net]
-        band = None if feed else getattr(self, "band", None)
+        band = {} if feed else getattr(self, "band", {})
         if up:
-            reach = max(yt, band[1]) if band and net in band[2] else yt
+            reach = max(yt, band[net][1]) if net in band else yt
             cv.rect("met1", x - 0.115, y, x + 0.115, reach + 0.16)
         else:
-            reach = min(yt, band[0]) if band and net in band[2] else yt
+            reach = min(yt, band[net][0]) if net in band else yt
             cv.rect("met1", x - 0.115, reach - 0.16, x + 0.115, y)
         cv.rect("via1", x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
         cv.rect("met1", x - 0.13, yt - 0.16, x + 0.13, yt + 0.16)
@@ -433,13 +433,13 @@ def nor2(b, a, c, y, name):
 # Storage cell tile
 # ---------------------------------------------------------------------------
 
-BAND = ["PHO", "PHOB", "PHEB", "PHE"]
+BAND = ["PHOB", "PHO", "PHE", "PHEB"]
 
 
 def cell_block(even):
     ph, phb = ("PHE", "PHEB") if even else ("PHO", "PHOB")
-    tracks = [("SHIELD", 0.5)] + [(net, BAND_PITCH) for net in BAND] + \
-             [("VSS", BAND_PITCH), "SEL", "SL", "X", "ENB", "EN", ("REFL", 0.7), ("TOP", 0.7)]
+    tracks = [("REFL", 0.5), ("SHIELD", 0.7)] + [(net, BAND_PITCH) for net in BAND] + \
+             [("VSS", BAND_PITCH), "SEL", "SL", "X", "ENB", "EN", ("TOP", 0.7)]
     b = Block(tracks, left=0.3)
     b.feed("n", "SHIELD")
     b.feed("n", "VSS")
@@ -451,10 +451,14 @@ def cell_block(even):
     b.p(1.68, 0.15, ["ENB", "VDDA"], ph)
     b.n(1.0, 0.15, ["EN", "VSS"], "ENB")
     b.p(2.0, 0.15, ["EN", "VDDA"], "ENB")
-    b.n(2.0, 0.5, ["TOP", "REFL"], "EN")
+    b.n(2.0, 0.5, ["REFL", "TOP"], "EN")
     b.p(2.0, 0.5, ["TOP", "REFL"], "ENB")
     b.plan()
-    b.band = (b.track_y["PHO"], b.track_y["PHE"], BAND)
+
+    # every phase stub spans both lines of its kind, so odd and even cells load them alike
+    inner = (b.track_y["PHO"], b.track_y["PHE"])
+    outer = (b.track_y["PHOB"], b.track_y["PHEB"])
+    b.band = {"PHO": inner, "PHE": inner, "PHOB": outer, "PHEB": outer}
     return b
 
 
@@ -623,7 +627,7 @@ def channel():
     ctrl = control_block()
     right = right_block()
     pitch = snap(even.x1)
-    axis = (even.track_y["PHOB"] + even.track_y["PHEB"]) / 2
+    axis = (even.track_y["PHO"] + even.track_y["PHE"]) / 2
 
     # horizontal plan
     x_ctrl = 4.0
