@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 CONFIG  := signoff/gigue_echo.toml
+DRAWN   := signoff/sca_channel.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 LOGIC   := build/logic/sca_seq_cosim.so
@@ -65,10 +66,12 @@ pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(LOGIC) $(GDS)
+	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
 test: $(LOGIC) $(GDS)
 	$(PYTHON) -m pytest -q tests
+	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending

@@ -3,7 +3,7 @@
 # plot.py    PNG of the channel layout
 # ---------------------------------------------------------------------------
 
-# Run with $PYTHON_EXE, whose klayout module renders the view.
+# Run with $PYTHON_EXE, whose klayout module renders the views.
 
 import sys
 
@@ -22,9 +22,14 @@ STYLE = [
     (89, 44, 0x8c564b, 5),
     (71, 20, 0xff7f0e, 5),
 ]
+WIDTH = 1200
+
+# panels: whole channel, then the drivers with the first cells, then the
+# switches and the amplifier
+PANELS = [None, (0.0, 0.25), (0.83, 1.0)]
 
 
-def plot(gds, png, window=None, width=1400):
+def view_of(gds):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -39,17 +44,35 @@ def plot(gds, png, window=None, width=1400):
         props.dither_pattern = pattern
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    if window:
-        view.zoom_box(db.DBox(*window))
-    else:
-        view.zoom_fit()
-    box = view.box()
-    height = max(int(width * box.height() / box.width()), 120)
-    view.save_image(png, width, height)
+    return view
+
+
+def panel(view, box):
+    height = max(int(WIDTH * box.height() / box.width()), 40)
+    view.zoom_box(box)
+    return view.get_pixels_with_options(WIDTH, height)
+
+
+def plot(gds, png):
+    view = view_of(gds)
+    whole = view.active_cellview().layout().top_cell().dbbox()
+    rows = []
+    for part in PANELS:
+        box = whole if part is None else db.DBox(whole.left + part[0] * whole.width(), whole.bottom,
+                                                 whole.left + part[1] * whole.width(), whole.top)
+        rows.append(panel(view, box.enlarged(1.0, 1.0)))
+    image = lay.PixelBuffer(WIDTH, sum(row.height() for row in rows) + 8 * (len(rows) - 1))
+    image.fill(0xffffffff)
+    top = 0
+    for row in rows:
+        for y in range(row.height()):
+            for x in range(WIDTH):
+                image.set_pixel(x, top + y, row.pixel(x, y))
+        top += row.height() + 8
+    image.write_png(png)
 
 
 if __name__ == "__main__":
     gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sca_channel.gds"
     png = sys.argv[2] if len(sys.argv) > 2 else "doc/sca_channel_layout.png"
-    window = tuple(map(float, sys.argv[3].split(","))) if len(sys.argv) > 3 else None
-    plot(gds, png, window)
+    plot(gds, png)

@@ -80,7 +80,6 @@ class Canvas:
 
 
 cv = Canvas()
-DEBUG = __import__('os').environ.get('LAYOUT_DEBUG', '')
 
 
 # ---------------------------------------------------------------------------
@@ -305,9 +304,6 @@ class Block:
             for net in label_tracks:
                 xs = vias[net]
                 cv.label("met2", net, xs[0], self.track_y[net])
-            if DEBUG:
-                for net, xs in vias.items():
-                    cv.label("met2", f"{DEBUG}{len(cv.labels)}_{net}", xs[0], self.track_y[net])
         self.vias = vias
 
     def _stub(self, vias, net, x, y, up, feed=False):
@@ -606,7 +602,7 @@ def right_block():
 # ---------------------------------------------------------------------------
 
 CELLS = 32
-SEL_X = 1.9       # select riser, between the latch devices
+SEL_X = 1.9       # select riser, left of the latch
 
 
 def mim(x0, y0):
