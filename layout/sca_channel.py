@@ -141,10 +141,12 @@ def licon_rows(w):
     return [snap(y0 + k * 0.34) for k in range(count)]
 
 
-def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False):
+def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False, stack=False):
     """One device in its own frame: rail side at y = 0, channel side up.
-    Returns its diffusion length and the terminals that need a channel stub."""
-    split = len(set(gates)) > 1
+    Returns its diffusion length and the terminals that need a channel stub.
+    A stack is two fingers in series, gated from either end, whose shared
+    diffusion has no contact."""
+    split = len(set(gates)) > 1 and not stack
     inner = 0.35 if split else 0.29
     gate_x = [snap(END + i * (l + inner)) for i in range(nf)]
     length = snap(2 * END + nf * l + (nf - 1) * inner)
@@ -158,6 +160,8 @@ def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False):
 
     # source and drain columns
     for x, net in zip(col_x, cols):
+        if net is None:
+            continue
         for y in rows:
             cv.rect("licon", x - 0.085, y, x + 0.085, y + 0.17)
         top = rows[-1] + 0.17 + 0.09
@@ -175,7 +179,20 @@ def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False):
         cv.rect("met1", x - 0.115, m1_bottom, x + 0.115, m1_top)
 
     # gates
-    if not split:
+    if stack:
+        for x in gate_x:
+            cv.rect("poly", x, -0.13, x + l, w + 0.13)
+        for side, x, net in ((-1, 0.0, gates[0]), (1, length, gates[1])):
+            near = gate_x[0] + l if side < 0 else gate_x[1]
+            c = x + side * 0.315
+            cv.rect("poly", min(x + side * PAD, near), w + 0.13, max(x + side * PAD, near), w + 0.46)
+            cv.rect("licon", c - 0.085, w + 0.21, c + 0.085, w + 0.38)
+            cv.rect("npc", c - 0.185, w + 0.11, c + 0.185, w + 0.48)
+            cv.rect("li", c - 0.115, w + 0.13, c + 0.115, w + 0.46)
+            cv.rect("mcon", c - 0.085, w + 0.21, c + 0.085, w + 0.38)
+            cv.rect("met1", c - 0.115, w + 0.15, c + 0.115, w + 0.44)
+            terminals.append((net, c, w + 0.15))
+    elif not split:
         for x in gate_x:
             cv.rect("poly", x, -0.13, x + l, w + 0.13)
         cv.rect("poly", -PAD, w + 0.13, gate_x[-1] + l, w + 0.46)
@@ -221,22 +238,22 @@ class Block:
         self.extend_to = {}
 
     # placement
-    def n(self, w, l, cols, gates, nf=1, lvt=False):
-        self._add("n", w, l, nf, cols, gates, lvt)
+    def n(self, w, l, cols, gates, nf=1, lvt=False, stack=False):
+        self._add("n", w, l, nf, cols, gates, lvt, stack=stack)
 
     def p(self, w, l, cols, gates, nf=1, lvt=False, dummies=False):
         self._add("p", w, l, nf, cols, gates, lvt, dummies)
 
-    def _add(self, row, w, l, nf, cols, gates, lvt, dummies=False):
+    def _add(self, row, w, l, nf, cols, gates, lvt, dummies=False, stack=False):
         gates = gates if isinstance(gates, list) else [gates]
-        split = len(set(gates)) > 1
+        split = len(set(gates)) > 1 and not stack
         inner = 0.35 if split else 0.29
         length = snap(2 * END + nf * l + (nf - 1) * inner)
         x = snap(self.cursor + (0.3 if split else PAD))
         self.devices.append(dict(row=row, x=x, w=w, l=l, nf=nf, cols=cols,
                                  gates=gates, lvt=lvt, well=self.well, length=length,
-                                 dummies=dummies))
-        self.cursor = snap(x + length + GAP - PAD)
+                                 dummies=dummies, stack=stack))
+        self.cursor = snap(x + length + GAP - PAD + (PAD if stack else 0))
 
     def feed(self, row, net):
         """A met1 drop from a row's rail to the channel track of the same net."""
@@ -279,7 +296,8 @@ class Block:
             for d in self.devices:
                 if d["row"] == "n":
                     with cv.at(d["x"], self.yn, 1):
-                        _, terms = mos("n", d["w"], d["l"], d["nf"], d["cols"], d["gates"], "VSS", d["lvt"])
+                        _, terms = mos("n", d["w"], d["l"], d["nf"], d["cols"], d["gates"], "VSS", d["lvt"],
+                                       stack=d["stack"])
                     for net, x, y in terms:
                         self._stub(vias, net, d["x"] + x, self.yn + y, up=True)
                 else:
@@ -435,14 +453,13 @@ BAND = ["PHOB", "PHO", "PHE", "PHEB"]
 def cell_block(even):
     ph, phb = ("PHE", "PHEB") if even else ("PHO", "PHOB")
     tracks = [("REFL", 0.5), ("SHIELD", 0.7)] + [(net, BAND_PITCH) for net in BAND] + \
-             [("VSS", BAND_PITCH), "SEL", "SL", "X", "ENB", "EN", ("TOP", 0.7)]
+             [("VSS", BAND_PITCH), "SEL", "SL", "ENB", "EN", ("TOP", 0.7)]
     b = Block(tracks, left=0.3)
     b.feed("n", "SHIELD")
     b.feed("n", "VSS")
     b.n(0.42, 0.15, ["SEL", "SL"], phb)
     b.p(0.42, 0.15, ["SEL", "SL"], ph)
-    b.n(0.84, 0.15, ["ENB", "X"], ph)
-    b.n(0.84, 0.15, ["X", "VSS"], "SL")
+    b.n(0.84, 0.15, ["ENB", None, "VSS"], [ph, "SL"], nf=2, stack=True)
     b.p(0.84, 0.15, ["ENB", "VDDA"], "SL")
     b.p(1.68, 0.15, ["ENB", "VDDA"], ph)
     b.n(1.0, 0.15, ["EN", "VSS"], "ENB")
