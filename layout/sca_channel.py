@@ -141,7 +141,7 @@ def licon_rows(w):
     return [snap(y0 + k * 0.34) for k in range(count)]
 
 
-def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False, stack=False):
+def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False, stack=False, shield=None):
     """One device in its own frame: rail side at y = 0, channel side up.
     Returns its diffusion length and the terminals that need a channel stub.
     A stack is two fingers in series, gated from either end, whose shared
@@ -213,6 +213,8 @@ def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False, stack=False
             terminals.append((net, c, w + 0.18))
         cv.rect("npc", gate_x[0] + l / 2 - 0.185, w + 0.14, gate_x[-1] + l / 2 + 0.185, w + 0.51)
 
+    if shield:
+        terminals.append((shield, gate_x[0] + l / 2, 0.06))
     if dummies:
         cv.rect("poly", -0.08 - l, -0.13, -0.08, w + 0.13)
         cv.rect("poly", length + 0.08, -0.13, length + 0.08 + l, w + 0.13)
@@ -238,13 +240,13 @@ class Block:
         self.extend_to = {}
 
     # placement
-    def n(self, w, l, cols, gates, nf=1, lvt=False, stack=False):
-        self._add("n", w, l, nf, cols, gates, lvt, stack=stack)
+    def n(self, w, l, cols, gates, nf=1, lvt=False, stack=False, shield=None):
+        self._add("n", w, l, nf, cols, gates, lvt, stack=stack, shield=shield)
 
-    def p(self, w, l, cols, gates, nf=1, lvt=False, dummies=False):
-        self._add("p", w, l, nf, cols, gates, lvt, dummies)
+    def p(self, w, l, cols, gates, nf=1, lvt=False, dummies=False, shield=None):
+        self._add("p", w, l, nf, cols, gates, lvt, dummies, shield=shield)
 
-    def _add(self, row, w, l, nf, cols, gates, lvt, dummies=False, stack=False):
+    def _add(self, row, w, l, nf, cols, gates, lvt, dummies=False, stack=False, shield=None):
         gates = gates if isinstance(gates, list) else [gates]
         split = len(set(gates)) > 1 and not stack
         inner = 0.35 if split else 0.29
@@ -252,7 +254,7 @@ class Block:
         x = snap(self.cursor + (0.3 if split else PAD))
         self.devices.append(dict(row=row, x=x, w=w, l=l, nf=nf, cols=cols,
                                  gates=gates, lvt=lvt, well=self.well, length=length,
-                                 dummies=dummies, stack=stack))
+                                 dummies=dummies, stack=stack, shield=shield))
         self.cursor = snap(x + length + GAP - PAD + (PAD if stack else 0))
 
     def feed(self, row, net):
@@ -297,13 +299,13 @@ class Block:
                 if d["row"] == "n":
                     with cv.at(d["x"], self.yn, 1):
                         _, terms = mos("n", d["w"], d["l"], d["nf"], d["cols"], d["gates"], "VSS", d["lvt"],
-                                       stack=d["stack"])
+                                       stack=d["stack"], shield=d["shield"])
                     for net, x, y in terms:
                         self._stub(vias, net, d["x"] + x, self.yn + y, up=True)
                 else:
                     with cv.at(d["x"], self.yp, -1):
                         _, terms = mos("p", d["w"], d["l"], d["nf"], d["cols"], d["gates"], d["well"], d["lvt"],
-                                       d["dummies"])
+                                       d["dummies"], shield=d["shield"])
                     for net, x, y in terms:
                         self._stub(vias, net, d["x"] + x, self.yp - y, up=False)
             for row, net, x, well in self.feeds:
@@ -464,8 +466,8 @@ def cell_block(even):
     b.p(1.68, 0.15, ["ENB", "VDDA"], ph)
     b.n(1.0, 0.15, ["EN", "VSS"], "ENB")
     b.p(2.0, 0.15, ["EN", "VDDA"], "ENB")
-    b.n(2.0, 0.5, ["REFL", "TOP"], "EN")
-    b.p(2.0, 0.5, ["TOP", "REFL"], "ENB")
+    b.n(2.0, 0.5, ["REFL", "TOP"], "EN", shield="SHIELD")
+    b.p(2.0, 0.5, ["TOP", "REFL"], "ENB", shield="VSS")
     b.plan()
 
     # every phase stub spans both lines of its kind, so odd and even cells load them alike
