@@ -11,8 +11,11 @@ REFL and TOP tracks side by side at the top of the channel, and the nfet's two
 stubs ran in parallel across the whole channel.
 
 REFL now runs at the bottom of the cell channel, under a ground shield, and
-TOP at its top, so that each switch has one long stub and one short one. The
-coupling fell to 0.74 fF a cell and the replay to 1.123 V (-77 mV at tt,
-extracted). The rest comes from the pfet's long REFL stub beside its own TOP
-column, found by extracting the channel with that device's REFL column
-removed. The remaining gain loss is listed in signoff/pending.
+TOP at its top, so that each switch has one long stub and one short one. That
+took the coupling to 0.74 fF a cell. Extracting the channel with the pfet's
+REFL column removed showed that most of the rest sat between the two columns
+of each switch, so a grounded metal 1 strip now runs over each switch gate
+between its columns, down to the nearest ground track. The coupling is
+0.33 fF a cell, the summing node's wiring to ground rose from 87 fF to
+118 fF, and the replay reads 1.150 V at tt (extracted). The remaining gain
+loss is listed in signoff/pending.
