@@ -177,3 +177,18 @@ effect of the read order shows apart (order_mv). The figures below come from
 
 On the schematic the same deck (``--schematic``, tt) gives -11.1 mV and an
 odd/even difference of -0.07 mV.
+
+7 Recorder benches on the drawn channel
+---------------------------------------
+
+With the layout key on sca_channel in signoff/gigue_echo.toml, the linearity
+bench at tt (``signoff sim signoff/gigue_echo.toml linearity --corner tt``)
+simulates the extracted channel with the schematics of the other blocks. It
+gave a nonlinearity of 0.113 %, as the schematic does, in 681 s of ngspice
+time (4,809 equations, 27,161 accepted and 2,387 rejected time points)
+against about 7 to 9 minutes for the schematic.
+
+The amp_loop bench includes the channel's schematic file and uses its
+subcircuits (sca_amp, ch_switch_reset, ch_switch_lvt, ch_cell) directly, with
+its own estimated line loads, so it still runs once the channel is drawn but
+judges the schematic. At tt it gave a phase margin of 85.8 degrees in reset.
