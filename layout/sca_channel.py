@@ -649,11 +649,11 @@ def channel():
     x_half = snap(x_ctrl + ctrl.x1 + 7.5)
     x_jog1 = snap(x_half + half.x1 + 0.8)
     x_jog2 = snap(x_jog1 + 1.0)
-    x_array = snap(x_jog2 + 1.5)
+    x_array = snap(x_jog2 + 1.5 + pitch)
     x_end = snap(x_array + CELLS * pitch)
-    x_pl, x_pd_r, x_clr_r = x_end + 2.0, x_end + 3.2, x_end + 4.0
-    x_vss_r, x_vdd_r = x_end + 5.2, x_end + 6.6
-    x_right = snap(x_end + 8.0)
+    x_pl, x_pd_r, x_clr_r = x_end + pitch + 2.0, x_end + pitch + 3.2, x_end + pitch + 4.0
+    x_vss_r, x_vdd_r = x_end + pitch + 5.2, x_end + pitch + 6.6
+    x_right = snap(x_end + pitch + 8.0)
     x_a, x_b, x_w = x_half - 0.8, x_half - 1.6, x_half - 2.4
     x_ne, x_no = x_half - 3.2, x_half - 4.0
     x_vss_l, x_vdd_l = x_half - 5.2, x_half - 6.4
@@ -681,7 +681,14 @@ def channel():
     bottom_array = y_array - 0.055
     y_sel_pin = snap(bottom_array - 1.0)
     cap_x = snap((pitch - CAP_SIDE) / 2)
-    cv.rect("met3", x_array - 0.6, cap_y0 - 0.6, x_pl + 0.5, cap_y1 + 0.6)
+    cv.rect("met3", x_array - pitch + cap_x - 0.6, cap_y0 - 0.6, x_pl + 0.5, cap_y1 + 0.6)
+
+    # dummy capacitors at both ends, top plate tied to the plate line
+    for x in (x_array - pitch, x_end):
+        mim(x + cap_x, cap_y0)
+        xd = x + cap_x + CAP_SIDE / 2
+        cv.rect("met4", xd - 0.3, cap_y0 - 0.7, xd + 0.3, cap_y0 + 0.5)
+        via3(xd, cap_y0 - 0.45)
     for i, (b, x) in enumerate(tiles):
         top_vias = sorted(b.vias["TOP"])
         xt = snap(x + (top_vias[0] + top_vias[1]) / 2)
