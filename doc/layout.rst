@@ -6,7 +6,7 @@ Layout of the channel
 
 One channel (sca_channel) is drawn by layout/sca_channel.py with gdstk alone,
 and ``make layout`` writes build/gds/sca_channel.gds. The block is a strip
-748 um wide and 48.5 um high (36,298 um\ :sup:`2`). From left to right it
+780 um wide and 48.5 um high (37,844 um\ :sup:`2`). From left to right it
 contains the clock gate, the splitter and the write gate, the two phase
 driver halves, the 32 storage cells, and a block with the reference and reset
 switches, the amplifier, the plate-line switches, the control decode and the
@@ -36,8 +36,9 @@ The regions are listed below.
      - even half (XNOE, XDE1, XDE2, XPE, XDE, XDEB) and its mirror image
      - 28.6 x 23.7
    * - Cell array
-     - 32 tiles, each with its driver, cell switch and MIM capacitor
-     - 509.8 x 28.7
+     - 32 tiles, each with its driver, cell switch and MIM capacitor, and a
+       dummy capacitor at each end
+     - 541.6 x 28.7
    * - Switches and amplifier
      - S2, S3, sca_amp, S1, ST, S4, decode, clamp
      - 153.0 x 40.4
@@ -83,7 +84,11 @@ are drawn as adjacent pairs. XMP5 and XMP6 are each drawn as two parallel
 distance from p-diffusion to an n-tap (LU.3).
 
 S2, S3 and the input pair are placed next to the array to keep REFL short.
-The array has no dummy cells at its ends.
+A dummy capacitor, with its top plate tied to the plate line, stands one
+pitch beyond each end cell, so that every cell's capacitor has a neighbour on
+both sides. The end cells still have no dummy transistors beside them, and
+their top plates couple 11.58 fF to the plate line against 11.41 fF for the
+others, since their outer neighbour's top plate is the plate line.
 
 4 Checks
 --------
@@ -97,12 +102,13 @@ checks on the drawn channel, and extraction is capacitance only.
    * - Command
      - Result
    * - ``make layout``
-     - build/gds/sca_channel.gds, 27,243 rectangles and 48 port labels
+     - build/gds/sca_channel.gds, 27,543 rectangles and 48 port labels
    * - ``signoff run signoff/sca_channel.toml --only drc,lvs,pex``
      - drc pass (KLayout deck and Magic full rules, no error), lvs pass
-       (478 devices and 48 ports match), pex pass (2,953 fF of wiring)
+       (478 devices and 48 ports match, the two dummy capacitors dropped as
+       shorted), pex pass (2,978 fF of wiring)
    * - ``signoff extract signoff/sca_channel.toml sca_channel``
-     - build/extracted/sca_channel.spice, 517 devices and 2,568 capacitors
+     - build/extracted/sca_channel.spice, 519 devices and 2,561 capacitors
    * - ``signoff run signoff/sca_channel.toml``
      - SIGNOFF PASS (lock, lef, rebuilt, goals and faults not applicable)
 
@@ -122,27 +128,28 @@ come from the extracted layout.
      - Total (fF)
      - Largest parts (fF)
    * - REFL
-     - 186.9
-     - VSS 118.5, idle top plates 10.6 (0.33 each), EN of the cells 9.1, VREF 8.5
+     - 188.1
+     - VSS 119.7, idle top plates 10.6 (0.33 each), EN of the cells 9.1, VREF 8.5
    * - PL
-     - 588.0
-     - top plates 365 (11.4 each, beside the MIM devices), VSS 121, AOUT 21.5
+     - 597.3
+     - top plates 366 (11.4 each, beside the MIM devices), VSS 130, AOUT 21.5
    * - TOP (one cell)
      - 16.1
      - PL 11.4, VSS 2.5, REFL 0.33
    * - PHE, PHO
-     - 157.7, 157.7
-     - each other 34.4, PHEB or PHOB 34, VSS 25, ENB of the cells 21
+     - 159.8, 159.8
+     - each other 35.3, PHEB or PHOB 34 to 35, VSS 25, ENB of the cells 21
    * - PHEB, PHOB
-     - 119.0, 117.6
-     - VSS 54.5, PHE or PHO 34
+     - 120.7, 119.3
+     - VSS 55.4, PHE or PHO 34 to 35
 
 The schematic had carried estimates of 50 fF on REFL, 100 fF on PL, 60 fF on
 each phase line and 5 fF between PL and REFL, which are removed now that the
 channel is drawn. In readout the plate line moves and every idle top plate
 follows it, so the 0.33 fF from each top plate to REFL acts as about 10 fF
 from PL to the summing node. The drawn phase lines fall in 0.52 ns (10 to
-90 %) at tt, against 0.15 ns for the schematic without line loads.
+90 %) at tt, against 0.15 ns for the schematic without line loads (measured
+before the dummy capacitors were added, which changed the lines by 2 fF).
 
 6 Channel bench
 ---------------
@@ -167,9 +174,9 @@ effect of the read order shows apart (order_mv). The figures below come from
      - -40.0
      - -62.4
    * - Odd minus even
-     - -0.15
-     - -0.19
-     - -0.16
+     - -0.11
+     - -0.25
+     - -0.12
    * - Read-order effect
      - 0.00
      - 0.00
@@ -183,10 +190,13 @@ odd/even difference of -0.07 mV.
 
 With the layout key on sca_channel in signoff/gigue_echo.toml, the linearity
 bench at tt (``signoff sim signoff/gigue_echo.toml linearity --corner tt``)
-simulates the extracted channel with the schematics of the other blocks. It
-gave a nonlinearity of 0.113 %, as the schematic does, in 681 s of ngspice
-time (4,809 equations, 27,161 accepted and 2,387 rejected time points)
-against about 7 to 9 minutes for the schematic.
+simulates the extracted channel with the schematics of the other blocks. On
+the final layout it gave a nonlinearity of 0.085 % against 0.113 % for the
+schematic, in 617 s of ngspice analysis time (4,809 equations, 27,131
+accepted and 2,352 rejected time points) against about 7 to 9 minutes for
+the schematic. Two earlier states of the layout gave 0.081 % (before the
+enable stacks and switch shields) and 0.113 % (before the dummy
+capacitors), so differences of that size are not resolved by this bench.
 
 The amp_loop bench includes the channel's schematic file and uses its
 subcircuits (sca_amp, ch_switch_reset, ch_switch_lvt, ch_cell) directly, with
