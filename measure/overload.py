@@ -70,7 +70,11 @@ def samples(waves, run):
 
 
 def figures(reference, overloads):
-    """Largest change of a sample taken outside each overload, and the plate line during it."""
+    """Largest change of a sample taken outside each overload, and the plate line during it.
+
+    The plate line's held level is its median over the second half of the
+    window, after the clamp has taken over.
+    """
     instants = replay.capture_instants(reference)
     before = samples(reference, "reference")
     source = at(reference["time"], column(reference, "vs0"), instants)
@@ -87,11 +91,13 @@ def figures(reference, overloads):
         worst = int(np.argmax(np.abs(change)))
         during = (waves["time"] >= start) & (waves["time"] <= end)
         plate = column(waves, PLATE_LINE)[during]
+        held = column(waves, PLATE_LINE)[during & (waves["time"] >= 0.5 * (start + end))]
         result[f"{run}_shift_mv"] = 1e3 * abs(change[worst])
         result[f"{run}_signed_mv"] = 1e3 * change[worst]
         result[f"{run}_cell"] = worst
         result[f"{run}_plate_min_v"] = float(np.min(plate))
         result[f"{run}_plate_max_v"] = float(np.max(plate))
+        result[f"{run}_plate_held_v"] = float(np.median(held))
     return result
 
 

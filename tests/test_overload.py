@@ -59,6 +59,7 @@ def test_changes_inside_the_window_and_its_guard_are_left_out():
     result = overload.figures(frame(), {"low": frame(0.0, changed([16, 17, 18, 19, 20], -0.3))})
     assert result["low_shift_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["low_plate_min_v"] == pytest.approx(0.45)
+    assert result["low_plate_held_v"] == pytest.approx(0.45)
 
 
 def test_largest_change_outside_the_window_of_either_sign():

@@ -10,3 +10,8 @@ devices in weak inversion now put the onset near 0.43 V at tt, and the clamp
 carries 8 nA at VREF (a hand operating point of the noise bench's
 netlist in its reset configuration). The clamp is correspondingly weak below its onset, so the
 overload case of the first design review still needs its own bench.
+
+That bench showed the weak clamp moving other samples by up to 187 mV at
+ff_hot, and the clamp was replaced by one referenced to VREF with an upper
+limit beside it. The design failure note "Input overload moved the other
+samples" describes both.
