@@ -86,3 +86,39 @@ falling edge of the input and reaches 1.95 V at the rising one, before the
 clamp and the limit take over. The cell sampled 12.5 ns after the overload
 to VDDA reads 12.8 mV low, because the limit takes about 20 ns to release.
 The bench counts that cell in the overload window.
+
+The clamp no longer loads the plate line in readout, and the nonlinearity
+fell at every corner it was run at. The figures below come from
+``signoff sim`` of one bench at one corner each, on the schematic. The
+earlier figures are those of the CI run with the first clamp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - First clamp
+     - Clamp and limit as committed
+   * - nonlinearity at tt
+     - 0.113 %
+     - 0.046 %
+   * - nonlinearity at fs
+     - 0.465 %
+     - 0.054 %
+   * - nonlinearity at ff_hot, ss_cold, ss_hot
+     - at most 0.465 %
+     - 0.069 %, 0.147 %, 0.079 %
+   * - powerdown_current at tt
+     - 0.079 uA
+     - 0.079 uA
+   * - readout_power at tt
+     - 0.649 mW
+     - 0.662 mW
+   * - wake_up at tt
+     - 1.669 us
+     - 1.675 us
+   * - noise at tt
+     - 0.501 mV
+     - 0.499 mV
+   * - droop at ff_hot
+     - 2.41 mV
+     - 2.41 mV
