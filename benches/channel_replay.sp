@@ -100,10 +100,12 @@ meas tran b_even avg v(aoutb) from=$&t_second_from to=$&t_second
 let even_mv = ((a_even + b_even) / 2 - vin_level) * 1e3
 let odd_mv = ((a_odd + b_odd) / 2 - vin_level) * 1e3
 let odd_even_mv = odd_mv - even_mv
+let error_mv = (even_mv + odd_mv) / 2
 let order_mv = ((a_odd - a_even) - (b_odd - b_even)) / 2 * 1e3
 echo "even_mv = $&even_mv"
 echo "odd_mv = $&odd_mv"
 echo "odd_even_mv = $&odd_even_mv"
+echo "error_mv = $&error_mv"
 echo "order_mv = $&order_mv"
 rusage all
 .endc

@@ -214,7 +214,12 @@ def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False, stack=False
         cv.rect("npc", gate_x[0] + l / 2 - 0.185, w + 0.14, gate_x[-1] + l / 2 + 0.185, w + 0.51)
 
     if shield:
-        terminals.append((shield, gate_x[0] + l / 2, 0.06))
+        c = gate_x[0] + l / 2
+        cv.rect("li", c - 0.085, 0.0, c + 0.085, w)
+        for y in mcons:
+            cv.rect("mcon", c - 0.085, y, c + 0.085, y + 0.17)
+        cv.rect("met1", c - 0.115, mcons[0] - 0.06, c + 0.115, mcons[-1] + 0.23)
+        terminals.append((shield, c, 0.06))
     if dummies:
         cv.rect("poly", -0.08 - l, -0.13, -0.08, w + 0.13)
         cv.rect("poly", length + 0.08, -0.13, length + 0.08 + l, w + 0.13)
@@ -238,6 +243,7 @@ class Block:
         self.well = "VDDA"
         self.wells = []
         self.extend_to = {}
+        self.below = {}
 
     # placement
     def n(self, w, l, cols, gates, nf=1, lvt=False, stack=False, shield=None):
@@ -315,6 +321,10 @@ class Block:
                     self._stub(vias, net, x, self.yp + 0.5, up=False)
             for net, xs in vias.items():
                 xs = xs + self.extend_to.get(net, [])
+                if net in self.below:
+                    y = self.below[net]
+                    cv.rect("met1", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+                    continue
                 y = self.track_y[net]
                 cv.rect("met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
             for net, xs in self.extend_to.items():
@@ -327,6 +337,9 @@ class Block:
         self.vias = vias
 
     def _stub(self, vias, net, x, y, up, feed=False):
+        if net in self.below:
+            self._drop(vias, net, x, y, up)
+            return
         if net not in self.track_y:
             raise KeyError(f"no track for {net}")
         yt = self.track_y[net]
@@ -339,6 +352,18 @@ class Block:
             cv.rect("met1", x - 0.115, reach - 0.16, x + 0.115, y)
         cv.rect("via1", x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
         cv.rect("met1", x - 0.13, yt - 0.16, x + 0.13, yt + 0.16)
+        vias.setdefault(net, []).append(x)
+
+    def _drop(self, vias, net, x, y, up):
+        """Terminal down to its met1 line under the substrate rail, crossing the rail on met2."""
+        if up:
+            yv = y + 0.2
+        else:
+            yv = 0.85
+            cv.rect("met1", x - 0.115, yv - 0.16, x + 0.115, y)
+        via1(x, yv)
+        vwire("met2", x, yv, self.below[net], TRACK)
+        via1(x, self.below[net])
         vias.setdefault(net, []).append(x)
 
     def _rails(self):
@@ -450,13 +475,15 @@ def nor2(b, a, c, y, name):
 # ---------------------------------------------------------------------------
 
 BAND = ["PHOB", "PHO", "PHE", "PHEB"]
+REFL_Y = -0.7     # summing-node line under the substrate rail
 
 
 def cell_block(even):
     ph, phb = ("PHE", "PHEB") if even else ("PHO", "PHOB")
-    tracks = [("REFL", 0.5), ("SHIELD", 0.7)] + [(net, BAND_PITCH) for net in BAND] + \
+    tracks = [("SHIELD", 0.5)] + [(net, BAND_PITCH) for net in BAND] + \
              [("VSS", BAND_PITCH), "SEL", "SL", "ENB", "EN", ("TOP", 0.7)]
     b = Block(tracks, left=0.3)
+    b.below["REFL"] = REFL_Y
     b.feed("n", "SHIELD")
     b.feed("n", "VSS")
     b.n(0.42, 0.15, ["SEL", "SL"], phb)
@@ -661,7 +688,7 @@ def channel():
 
     # vertical plan
     y_array = snap(-axis)
-    y_right = snap(y_array + even.track_y["REFL"] - right.track_y["REFL"])
+    y_right = snap(y_array + even.track_y["SHIELD"] - 0.7 - right.track_y["REFL"])
     y_ctrl = snap(-ctrl.track_y["W"])
     cap_y0 = snap(y_array + even.height + 1.2)
     cap_y1 = snap(cap_y0 + CAP_SIDE)
@@ -671,11 +698,45 @@ def channel():
     for i in range(CELLS):
         b = even if i % 2 == 0 else odd
         x = snap(x_array + i * pitch)
-        for net in BAND + ["SHIELD", "VSS", "REFL"]:
+        for net in ["SHIELD", "VSS", "REFL"]:
             b.extend_to[net] = [b.x0 + 0.2, b.x1 - 0.2]
         b.extend_to["SEL"] = [SEL_X]
         b.draw(x, y_array)
         tiles.append((b, x))
+
+    # The p-side REFL drop of each cell switch crosses the phase lines. The
+    # lines hop over it on met3, above a grounded met2 patch, so that no phase
+    # edge reaches the summing node.
+    switch = even.devices[-1]
+    x_drop = snap(switch["x"] + switch["length"] - 0.145)
+    band_y = {net: snap(y_array + even.track_y[net]) for net in BAND}
+    y_shield, y_ground = even.ty("SHIELD"), even.ty("VSS")
+    hops = [snap(x + x_drop) for b, x in tiles]
+    for net in BAND:
+        y = band_y[net]
+        ends = [x_array] + [v for h in hops for v in (h - 0.745, h + 0.745)] + [hops[-1] + 1.115]
+        for x0, x1 in zip(ends[::2], ends[1::2]):
+            hwire("met2", x0, x1, y, TRACK)
+        for h in hops:
+            via2(h - 0.93, y)
+            via2(h + 0.93, y)
+            hwire("met3", h - 0.93, h + 0.93, y, 0.3)
+    for h in hops:
+        cv.rect("met2", h - 0.6, y_shield - TRACK / 2, h + 0.6, y_ground + TRACK / 2)
+
+    # grounded met1 on both sides of that drop, down to the substrate rail
+    y_rail = tiles[0][0].rail_y("VSS")
+    x_gate = snap(switch["x"] + END + switch["l"] / 2)
+    for b, x in tiles:
+        vwire("met1", x + x_gate, y_rail, y_ground, 0.23)
+        vwire("met1", x + x_drop + 0.4, y_rail, snap(y_array + b.yp + 0.19), 0.23)
+
+    # ground under each select riser where it crosses REFL
+    for b, x in tiles:
+        xs = snap(x + SEL_X)
+        cv.rect("met2", xs - 0.45, snap(y_array + REFL_Y - 0.45), xs + 0.45, y_rail + 0.13)
+        via1(xs - 0.25, y_rail)
+        via1(xs + 0.25, y_rail)
 
     # storage capacitors and their top-plate risers
     bottom_array = y_array - 0.055
@@ -721,7 +782,6 @@ def channel():
     odd_rails = (half.rail_y("VSS"), half.rail_y("VDDA"))
 
     # phase lines, equal in length and width
-    band_y = {net: snap(y_array + even.track_y[net]) for net in BAND}
     pairs = [(even_ty["PH"], x_jog1, band_y["PHE"]), (even_ty["PHB"], x_jog2, band_y["PHEB"]),
              (odd_ty["PH"], x_jog1, band_y["PHO"]), (odd_ty["PHB"], x_jog2, band_y["PHOB"])]
     for y_from, xj, y_to in pairs:
@@ -754,12 +814,16 @@ def channel():
                        "CLR": [-(x_right - x_clr_r)]}
     right.draw(x_right, y_right, 1,
                label_tracks=("VIN", "VTEST", "VREF", "AOUT", "IBIAS", "TRK", "TST", "RST", "RDO"))
-    hwire("met2", x_end - 0.2, x_right + 0.2, right.ty("REFL"), TRACK)
+    x_refl = snap(x_end + 0.3)
+    hwire("met1", x_end - 0.2, x_refl + 0.2, y_array + REFL_Y, 0.4)
+    via1(x_refl, y_array + REFL_Y)
+    vwire("met2", x_refl, y_array + REFL_Y, right.ty("REFL"), TRACK)
+    hwire("met2", x_refl - 0.13, x_right + 0.2, right.ty("REFL"), TRACK)
     via2(x_pl, right.ty("PL"))
     vwire("met3", x_pl, right.ty("PL"), cap_y0, 0.6)
 
     # bottom buses for PD and CLR, and the ground bus
-    bottoms = [y_array - 0.055, odd_rails[1] - 0.6, y_ctrl - 0.1, y_right - 0.1, y_sel_pin]
+    bottoms = [y_array + REFL_Y - 0.45, odd_rails[1] - 0.6, y_ctrl - 0.1, y_right - 0.1, y_sel_pin]
     y_clr = snap(min(bottoms) - 1.0)
     y_pd = snap(y_clr - 0.7)
     y_vss = snap(y_pd - 1.5)

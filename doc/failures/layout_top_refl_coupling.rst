@@ -17,5 +17,57 @@ REFL column removed showed that most of the rest sat between the two columns
 of each switch, so a grounded metal 1 strip now runs over each switch gate
 between its columns, down to the nearest ground track. The coupling is
 0.33 fF a cell, the summing node's wiring to ground rose from 87 fF to
-118 fF, and the replay reads 1.150 V at tt (extracted). The remaining gain
-loss is listed in signoff/pending.
+118 fF, and the replay reads 1.150 V at tt (extracted).
+
+That was still 50 mV low at tt and 62 mV low at ff_hot, against 11 and 17 mV
+on the schematic, near the recorder's lowest accepted channel gain of 0.9.
+Removing capacitors from the extracted netlist split the 39 mV at tt into
+22 mV from the idle top plates and the plate line, 11 mV from the phase lines
+(PHE and PHO rise after the reset switch opens) and 4 mV from the switch
+block. Three changes followed.
+
+* REFL leaves the cell channel and runs on metal 1 under the substrate rail
+  of the cells, with each switch reaching it on metal 2 across the rail. No
+  terminal of the cell crosses it, and a grounded metal 2 patch lies under
+  each select riser where it passes over it.
+* The pfet's REFL drop, the one wire that still crosses the phase lines,
+  passes under a grounded metal 2 patch, and the four phase lines hop over
+  it on metal 3. Grounded metal 1 runs down both sides of the drop to the
+  substrate rail.
+* Each switch has a grounded local-interconnect strip over its gate,
+  contacted to the metal 1 strip above it. Extracting variants showed that
+  the last 0.08 fF a device sat between the local-interconnect columns of
+  the source and drain.
+
+The coupling of one idle top plate to REFL fell from 0.332 to 0.024 fF, that
+of the phase lines from 10.6 to 0.67 fF, and the summing node's wiring to
+ground rose from 120 to 207 fF. The figures below come from
+``signoff sim signoff/sca_channel.toml channel_replay`` at each corner on the
+extracted channel (error_mv, the mean of the odd and even cell), and the
+schematic row from the same deck with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - Before
+     - -49.9
+     - -40.0
+     - -62.4
+   * - After
+     - -15.1
+     - -10.0
+     - -21.0
+   * - Schematic
+     - -11.1
+     - -6.6
+     - -17.2
+
+Of what remains, about 4.6 mV at tt comes from the switch block, where the
+input pair's REFL gate contacts run past FOLD2 (5.1 fF) and AOUT, RST and
+S3B cross REFL's stubs. The falling PHOB and PHEB still couple 0.55 fF into
+REFL, which moves the replayed level up by 3.1 mV at tt (the same netlist
+with those capacitors removed reads -18.2 mV) and so hides part of the loss.
