@@ -160,14 +160,36 @@ XS2 VREF  REFL S2 S2B VDDA VSS ch_switch_ref
 XS3 AOUT  REFL RST S3B VSS ch_switch_reset
 XS4 AOUT  PL   RDO S4B VDDA VSS ch_switch_lvt
 
-* plate-line clamp, onset near 0.43 V at one replica gate-source drop. It
-* carries 8 nA at VREF and, by its subthreshold slope, about 0.2 uA at 0.55 V,
-* so it loads neither the input nor the amplifier much in range.
-XMCB  VG   IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1 uA, a tenth of the amplifier's bias diode
-XMCA  VG   VG    VR   VSS  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the clamp
-XMCR  VR   VR    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=1.45 as=2.17 pd=10.9 ps=16.3 $ weak inversion, VR 0.43 V at tt
-XMCP  VG   PD    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off in power-down
-XMCL  VDDA VG    PL   VSS  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the replica, 2 uA at onset
+* plate-line clamp, on during capture only. The onset sits near 0.55 V at
+* every corner, because the replica's source is VREF and XMCL trips at 24
+* times its current density. A sample stored below about 0.52 V takes every
+* other node below VSS while it is read, so the clamp holds PL near 0.52 V
+* against VIN at 0 V through S1 at ff_hot. In readout it would load the
+* amplifier's output, so it is switched off there. XMCU is drawn at
+* L=0.18 because at 0.15 um it leaked 0.4 uA into the plate line at ff_hot.
+* XCG holds VG while PL falls through XMCL's gate capacitance, so the clamp
+* turns on within a 1 ns edge.
+XMCB  VG   IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     W=1.5 L=0.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  $ 1 uA
+XMCA  VG   VG    VREF VSS  sky130_fd_pr__nfet_01v8_lvt W=10  L=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ replica of the clamp
+XMCP  VG   S1B   VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ off outside capture
+XMCL  X    VG    PL   VSS  sky130_fd_pr__nfet_01v8_lvt W=6   L=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58 $ trips at 14 uA
+XMCS  X    IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     W=21  L=0.5  ad=6.09  as=6.09  pd=42.58 ps=42.58 $ 14 uA, turns XMCU off within 10 ns
+XMCQ  X    PDB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ off in power-down
+XMCU  PL   X     VDDA VDDA sky130_fd_pr__pfet_01v8     W=64  L=0.18 nf=8 ad=5.44 as=6.8 pd=33.36 ps=41.7 $ 4 mA at ff_hot
+XCG   VG   VSS   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* plate-line limit from above, on during capture only, near 1.25 V at ff_hot
+* and up to 1.45 V at ss_cold.
+* A sample stored above it takes its own node below VSS whenever a low
+* sample is read, and that node then draws charge from the summing node.
+* XMHT opens outside capture, so that the sense device draws nothing from
+* the amplifier's output.
+XMHP  VR   IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     W=1.5 L=0.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  $ 1 uA
+XMHR  VR   VR    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=20  L=0.5 nf=4 ad=1.45 as=2.17 pd=10.9 ps=16.3 $ weak inversion
+XMHB  Y    VR    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=12  L=2    ad=3.48  as=3.48  pd=24.58 ps=24.58 $ sink of the sense node
+XMHS  M    VREF  PL   VDDA sky130_fd_pr__pfet_01v8_lvt W=1   L=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ sense
+XMHT  Y    S1B   M    VDDA sky130_fd_pr__pfet_01v8     W=1   L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMHN  PL   Y     VSS  VSS  sky130_fd_pr__nfet_01v8     W=16  L=0.15 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16 $ 3 mA at ff_hot
 
 * amplifier
 XAMP VDDA VSS VREF REFL AOUT IBIAS PD sca_amp

@@ -426,6 +426,10 @@ class Block:
             if k % 2 == 0:
                 cv.rect("mcon", x, y, x + 0.17, y + 0.17)
 
+    def device_x(self, gate, row):
+        d = next(d for d in self.devices if d["row"] == row and gate in d["gates"] and d["nf"] > 2)
+        return snap(d["x"] + d["length"] / 2)
+
     # absolute coordinates of block points
     def at(self, x, y):
         ox, oy, sy = self.origin
@@ -554,11 +558,22 @@ def switch_lvt(b, a, c, on, onb):
 
 
 def clamp(b):
+    # lower clamp, referenced to VREF
     b.p(1.5, 0.5, ["VG", "VDDA"], "IBIAS")
-    b.n(1.0, 0.5, ["VG", "VR"], "VG", lvt=True)
+    b.n(5.0, 0.5, ["VREF", "VG", "VREF"], "VG", nf=2, lvt=True)
+    b.n(0.42, 0.15, ["VG", "VSS"], "S1B")
+    b.n(3.0, 0.5, ["X", "PL", "X"], "VG", nf=2, lvt=True)
+    b.p(10.5, 0.5, ["VDDA", "X", "VDDA"], "IBIAS", nf=2)
+    b.p(0.42, 0.15, ["X", "VDDA"], "PDB")
+    b.p(8.0, 0.18, ["VDDA", "PL", "VDDA", "PL", "VDDA", "PL", "VDDA", "PL", "VDDA"], "X", nf=8)
+
+    # upper limit
+    b.p(1.5, 0.5, ["VR", "VDDA"], "IBIAS")
     b.n(5.0, 0.5, ["VSS", "VR", "VSS", "VR", "VSS"], "VR", nf=4, lvt=True)
-    b.n(0.42, 0.15, ["VG", "VSS"], "PD")
-    b.n(2.0, 0.5, ["VDDA", "PL"], "VG", lvt=True)
+    b.n(4.0, 2.0, ["Y", "VSS", "Y", "VSS"], "VR", nf=3, lvt=True)
+    b.p(1.0, 1.0, ["M", "PL"], "VREF", lvt=True)
+    b.p(1.0, 0.15, ["Y", "M"], "S1B")
+    b.n(4.0, 0.15, ["VSS", "PL", "VSS", "PL", "VSS"], "Y", nf=4)
 
 
 def amplifier(b):
@@ -605,7 +620,7 @@ def amplifier(b):
 def right_block():
     tracks = ["REFL", "VREF", "TAIL", "FOLD1", "FOLD2", "AOUT", "PL", "VIN", "VTEST", "S1", "S1B", "ST", "STB",
               "S2", "S2B", "RST", "S3B", "RDO", "S4B", "TRK", "TST", "TSTB", "NX1", "NX2",
-              "NX3", "CLR", "CLRX", "CLRD", "PD", "VG", "VR", "IBIAS", "APDB", "VBN1",
+              "NX3", "CLR", "CLRX", "CLRD", "PD", "PDB", "VG", "X", "Y", "M", "VR", "IBIAS", "APDB", "VBN1",
               "VBP2", "BIASP", "VBN2", "BIASN", "MIR", "TOP1", "TOP2", "VDDA"]
     b = Block(tracks)
 
@@ -621,6 +636,11 @@ def right_block():
     switch_lvt(b, "VTEST", "PL", "ST", "STB")
     switch_lvt(b, "AOUT", "PL", "RDO", "S4B")
 
+    # plate-line clamp next to the switches, so that its current reaches S1 on a short strap
+    b.space(1.0)
+    clamp(b)
+    b.space(1.0)
+
     # control decode
     inv(b, "TST", "TSTB")
     nand2(b, "TRK", "TSTB", "S1B", "NX1")
@@ -634,11 +654,8 @@ def right_block():
     inv(b, "CLR", "CLRX", slow=True)
     inv(b, "CLRX", "CLRD", slow=True)
 
-    # plate-line clamp, with room beside it
-    b.space(2.0)
-    clamp(b)
     b.feed("p", "VDDA")
-    b.space(6.0)
+    b.space(2.0)
     b.plan()
     return b
 
@@ -651,8 +668,7 @@ CELLS = 32
 SEL_X = 1.9       # select riser, left of the latch
 
 
-def mim(x0, y0):
-    side = CAP_SIDE
+def mim(x0, y0, side=CAP_SIDE):
     cv.rect("capm", x0, y0, x0 + side, y0 + side)
     cv.rect("met4", x0 + 0.1, y0 + 0.1, x0 + side - 0.1, y0 + side - 0.1)
     count = int((side - 1.0 - 0.2) / 0.8) + 1
@@ -679,12 +695,13 @@ def channel():
     x_array = snap(x_jog2 + 1.5 + pitch)
     x_end = snap(x_array + CELLS * pitch)
     x_pl, x_pd_r, x_clr_r = x_end + pitch + 2.0, x_end + pitch + 3.2, x_end + pitch + 4.0
-    x_vss_r, x_vdd_r = x_end + pitch + 5.2, x_end + pitch + 6.6
-    x_right = snap(x_end + pitch + 8.0)
+    x_pdb_r = x_end + pitch + 4.8
+    x_vss_r, x_vdd_r = x_end + pitch + 6.0, x_end + pitch + 7.4
+    x_right = snap(x_end + pitch + 8.8)
     x_a, x_b, x_w = x_half - 0.8, x_half - 1.6, x_half - 2.4
     x_ne, x_no = x_half - 3.2, x_half - 4.0
     x_vss_l, x_vdd_l = x_half - 5.2, x_half - 6.4
-    x_pd_l, x_clr_l = x_ctrl - 1.0, x_ctrl - 2.0
+    x_pd_l, x_clr_l, x_pdb_l = x_ctrl - 1.0, x_ctrl - 2.0, x_ctrl - 3.0
 
     # vertical plan
     y_array = snap(-axis)
@@ -797,7 +814,8 @@ def channel():
 
     # clock gate and splitter
     ctrl.extend_to = {"NE": [ctrl.x1 + 0.5], "NO": [ctrl.x1 + 0.5], "W": [ctrl.x1 + 0.5],
-                      "PD": [-(x_ctrl - x_pd_l)], "CLR": [-(x_ctrl - x_clr_l)]}
+                      "PD": [-(x_ctrl - x_pd_l)], "CLR": [-(x_ctrl - x_clr_l)],
+                      "PDB": [-(x_ctrl - x_pdb_l)]}
     ctrl.draw(x_ctrl, y_ctrl, 1, label_tracks=("CAP", "CLK", "RDW"))
     for net, xj, y_to in (("NE", x_ne, even_ty["IN"]), ("NO", x_no, odd_ty["IN"])):
         y = ctrl.ty(net)
@@ -810,8 +828,11 @@ def channel():
     via2(x_w, y)
 
     # switches, decode, clamp and amplifier
+    x_cg = snap(x_right + right.x1 + 1.0)
+    x_vg = snap(x_cg + 5.6)
     right.extend_to = {"REFL": [-0.2], "PL": [-(x_right - x_pl)], "PD": [-(x_right - x_pd_r)],
-                       "CLR": [-(x_right - x_clr_r)]}
+                       "CLR": [-(x_right - x_clr_r)], "PDB": [-(x_right - x_pdb_r)],
+                       "VG": [x_vg - x_right]}
     right.draw(x_right, y_right, 1,
                label_tracks=("VIN", "VTEST", "VREF", "AOUT", "IBIAS", "TRK", "TST", "RST", "RDO"))
     x_refl = snap(x_end + 0.3)
@@ -826,22 +847,26 @@ def channel():
     bottoms = [y_array + REFL_Y - 0.45, odd_rails[1] - 0.6, y_ctrl - 0.1, y_right - 0.1, y_sel_pin]
     y_clr = snap(min(bottoms) - 1.0)
     y_pd = snap(y_clr - 0.7)
-    y_vss = snap(y_pd - 1.5)
+    y_pdb = snap(y_pd - 0.7)
+    y_vss = snap(y_pdb - 1.5)
     for net, y, xl, xr, yl, yr in (("CLR", y_clr, x_clr_l, x_clr_r, ctrl.ty("CLR"), right.ty("CLR")),
-                                   ("PD", y_pd, x_pd_l, x_pd_r, ctrl.ty("PD"), right.ty("PD"))):
+                                   ("PD", y_pd, x_pd_l, x_pd_r, ctrl.ty("PD"), right.ty("PD")),
+                                   ("PDB", y_pdb, x_pdb_l, x_pdb_r, ctrl.ty("PDB"), right.ty("PDB"))):
         hwire("met2", xl - 0.2, xr + 0.2, y, TRACK)
         for xj, yj in ((xl, yl), (xr, yr)):
             via2(xj, yj)
             vwire("met3", xj, yj, y, 0.4)
             via2(xj, y)
-        pin("met3", net, xl, (yl + y) / 2)
-    hwire("met3", x_vss_l - 0.5, x_vss_r + 0.5, y_vss, 1.0)
+        if net != "PDB":
+            pin("met3", net, xl, (yl + y) / 2)
+    hwire("met3", x_vss_l - 0.5, x_cg + 1.0, y_vss, 1.0)
     pin("met3", "VSS", x_vss_l, y_vss)
 
     # supply straps and the VDDA bus
     tops = [cap_y1 + 0.6, even_rails[1] + 0.6, y_ctrl + ctrl.height, y_right + right.height]
     y_vdd = snap(max(tops) + 1.5)
-    hwire("met4", x_vdd_l - 0.6, x_vdd_r + 0.6, y_vdd, 1.2)
+    x_source = x_right + right.device_x("X", "p")
+    hwire("met4", x_vdd_l - 0.6, x_source + 0.6, y_vdd, 1.2)
     pin("met4", "VDDA", x_vdd_l, y_vdd)
 
     vss_left = [ctrl.rail_y("VSS")]
@@ -870,6 +895,30 @@ def channel():
     for y in (arr_vdd, right.rail_y("VDDA")):
         stack(x_vdd_r, y, "met4")
     vwire("met4", x_vdd_r, min(arr_vdd, right.rail_y("VDDA")), y_vdd, 1.0)
+
+    # The clamp's output devices carry milliamperes in overload, so PL runs
+    # from S1 to them on a wide met3 strap, and their supplies have their own
+    # stacks to the buses.
+    y_pl = right.ty("PL")
+    pl_vias = sorted(x_right + x for x in right.vias["PL"])
+    for x in pl_vias:
+        via2(x, y_pl)
+    hwire("met3", pl_vias[0] - 0.3, pl_vias[-1] + 0.3, y_pl, 1.0)
+    stack(x_source, right.rail_y("VDDA"), "met4")
+    vwire("met4", x_source, right.rail_y("VDDA"), y_vdd, 1.0)
+    x_sink = x_right + right.device_x("Y", "n")
+    stack(x_sink, right.rail_y("VSS"), "met3")
+    vwire("met3", x_sink, right.rail_y("VSS"), y_vss, 1.0)
+
+    # VG hold capacitor beside the block, bottom plate on VSS
+    y_cg = snap(right.ty("VG") + 2.0)
+    cv.rect("met3", x_cg, y_cg, x_cg + 11.2, y_cg + 11.2)
+    mim(x_cg + 0.6, y_cg + 0.6, 10.0)
+    via2(x_vg, right.ty("VG"))
+    cv.rect("met3", x_vg - 0.3, right.ty("VG") - 0.3, x_vg + 0.3, right.ty("VG") + 0.3)
+    via3(x_vg, right.ty("VG"))
+    vwire("met4", x_vg, right.ty("VG"), y_cg + 1.1, 0.6)
+    vwire("met3", x_cg + 0.5, y_cg, y_vss, 1.0)
 
 
 # ---------------------------------------------------------------------------
