@@ -6,11 +6,11 @@ Layout of the channel
 
 One channel (sca_channel) is drawn by layout/sca_channel.py with gdstk alone,
 and ``make layout`` writes build/gds/sca_channel.gds. The block is a strip
-780 um wide and 48.5 um high (37,844 um\ :sup:`2`). From left to right it
+816 um wide and 51.2 um high (41,800 um\ :sup:`2`). From left to right it
 contains the clock gate, the splitter and the write gate, the two phase
-driver halves, the 32 storage cells, and a block with the reference and reset
-switches, the amplifier, the plate-line switches, the control decode and the
-plate-line clamp.
+driver halves, the 32 storage cells, a block with the reference and reset
+switches, the amplifier, the plate-line switches, the plate-line clamp and
+the control decode, and the clamp's hold capacitor.
 
 Every region is a row pair: an nfet row on a substrate rail, a channel of
 horizontal metal 2 tracks, and a pfet row in an n-well under its supply rail.
@@ -18,8 +18,8 @@ Each transistor takes its own slot, its source, drain and gate contacts rise
 on metal 1 to the track of their net, and every track is assigned by hand in
 the script. Longer connections run on metal 2 along the block and metal 3
 across it. VDDA comes from a metal 4 bus above the block and VSS from a
-metal 3 bus below it, and PD and CLR reach both ends of the block on two
-metal 2 lines under the cell array.
+metal 3 bus below it, and PD, CLR and PDB reach both ends of the block on
+three metal 2 lines under the cell array.
 
 The regions are listed below.
 
@@ -40,12 +40,18 @@ The regions are listed below.
        dummy capacitor at each end
      - 541.6 x 28.7
    * - Switches and amplifier
-     - S2, S3, sca_amp, S1, ST, S4, decode, clamp
-     - 153.0 x 40.4
+     - S2, S3, sca_amp, S1, ST, S4, clamp, decode
+     - 175.1 x 42.4
 
-The plate-line clamp (XMCB, XMCA, XMCR, XMCP, XMCL) has its own function in
-the script and sits at the right end of the block with 6 um of free space
-beside it.
+The plate-line clamp has its own function in the script. Its lower part
+(XMCB, XMCA, XMCP, XMCL, XMCS, XMCQ, XMCU) and its upper limit (XMHP, XMHR,
+XMHB, XMHS, XMHT, XMHN) sit next to S4, so that the milliamperes of XMCU and
+XMHN reach S1 on a metal 3 strap 1 um wide over the PL track. XMCU has its
+own stack to the VDDA bus and XMHN its own to the VSS bus. The hold
+capacitor XCG (10 um by 10 um, bottom plate on VSS) stands beyond the right
+end of the block. Wider devices are drawn as parallel fingers: XMCA as two
+of 5 um, XMCL as two of 3 um, XMCS as two of 10.5 um, XMHB as three of 4 um
+and XMHN as four of 4 um.
 
 2 Storage cells
 ---------------
@@ -57,12 +63,20 @@ plates are one metal 3 strip, which is the plate line, and each top plate
 (capm and metal 4) drops to its cell switch at the top of the tile's channel.
 XMN1 and XMN2 share one diffusion, so the node between them has no wiring.
 
-The tile's channel holds, from the nfet row up: REFL, a VSS shield, PHOB,
-PHO, PHE, PHEB, a second VSS shield, then SEL, SL, ENB, EN and TOP. REFL, the
-shields and the four phase lines run through every tile. A cell's phase
-contacts span both lines of their kind, so every phase line crosses the same
-metal in every tile, odd or even. A grounded metal 1 strip runs over the gate
-of each cell switch, between its TOP and REFL columns.
+REFL runs on metal 1 under the substrate rail of the nfet row, 0.4 um wide,
+and no other terminal of the cell crosses it. The tile's channel holds, from
+the nfet row up: a VSS shield, PHOB, PHO, PHE, PHEB, a second VSS shield,
+then SEL, SL, ENB, EN and TOP. The shields and the four phase lines run
+through every tile. A cell's phase contacts span both lines of their kind,
+so every phase line crosses the same metal in every tile, odd or even.
+
+The cell switch reaches REFL on metal 2 across the rail. The pfet's REFL
+column drops through the channel under a grounded metal 2 patch that joins
+the two shields, the phase lines hop over the patch on metal 3, and grounded
+metal 1 runs down both sides of the drop to the rail. A grounded metal 1
+strip over the gate of each switch transistor, with a contacted local
+interconnect strip under it, separates its TOP and REFL columns. Each select
+riser crosses REFL over a grounded metal 2 patch.
 
 3 Matching
 ----------
@@ -102,13 +116,13 @@ checks on the drawn channel, and extraction is capacitance only.
    * - Command
      - Result
    * - ``make layout``
-     - build/gds/sca_channel.gds, 27,543 rectangles and 48 port labels
+     - build/gds/sca_channel.gds, 30,859 rectangles and 48 port labels
    * - ``signoff run signoff/sca_channel.toml --only drc,lvs,pex``
      - drc pass (KLayout deck and Magic full rules, no error), lvs pass
-       (478 devices and 48 ports match, the two dummy capacitors dropped as
-       shorted), pex pass (2,978 fF of wiring)
+       (535 devices and 269 nets match, the two dummy capacitors dropped as
+       shorted), pex pass (3,318 fF of wiring)
    * - ``signoff extract signoff/sca_channel.toml sca_channel``
-     - build/extracted/sca_channel.spice, 519 devices and 2,561 capacitors
+     - build/extracted/sca_channel.spice, 543 devices and 2,603 capacitors
    * - ``signoff run signoff/sca_channel.toml``
      - SIGNOFF PASS (lock, lef, rebuilt, goals and faults not applicable)
 
@@ -128,39 +142,44 @@ come from the extracted layout.
      - Total (fF)
      - Largest parts (fF)
    * - REFL
-     - 188.1
-     - VSS 119.7, idle top plates 10.6 (0.33 each), EN of the cells 9.1, VREF 8.5
+     - 237.4
+     - VSS 207.2, VREF 8.9, FOLD2 5.5, PHOB and PHEB 0.55, PL 0.44, idle top plates 0.56 (0.018 each)
    * - PL
-     - 597.3
-     - top plates 366 (11.4 each, beside the MIM devices), VSS 130, AOUT 21.5
+     - 630.9
+     - top plates 366 (11.4 each, beside the MIM devices), VSS 137, VDDA 37, AOUT 22.7
    * - TOP (one cell)
      - 16.1
-     - PL 11.4, VSS 2.5, REFL 0.33
+     - PL 11.4, VSS 2.8, REFL 0.018
    * - PHE, PHO
-     - 159.8, 159.8
-     - each other 35.3, PHEB or PHOB 34 to 35, VSS 25, ENB of the cells 21
+     - 168.5, 168.6
+     - each other 38.4, PHEB or PHOB 37 to 38, VSS 32, ENB of the cells 19
    * - PHEB, PHOB
-     - 120.7, 119.3
-     - VSS 55.4, PHE or PHO 34 to 35
+     - 126.3, 125.2
+     - VSS 60, PHE or PHO 37 to 38
 
 The schematic had carried estimates of 50 fF on REFL, 100 fF on PL, 60 fF on
 each phase line and 5 fF between PL and REFL, which are removed now that the
 channel is drawn. In readout the plate line moves and every idle top plate
-follows it, so the 0.33 fF from each top plate to REFL acts as about 10 fF
-from PL to the summing node. The drawn phase lines fall in 0.52 ns (10 to
-90 %) at tt, against 0.15 ns for the schematic without line loads (measured
-before the dummy capacitors were added, which changed the lines by 2 fF).
+follows it, so the coupling of the idle top plates to REFL acts as extra
+feedback capacitance. It is 0.56 fF in all, down from 10.6 fF before REFL
+left the cell channel. The drawn phase lines fall in 0.53 ns (PHE) and
+0.51 ns (PHO), 10 to 90 % at tt, against 0.15 ns for the schematic without
+line loads. They were measured on a copy of channel_replay's extracted deck
+that saves the phase lines, before the clamp was redrawn, which does not
+touch them.
 
 6 Channel bench
 ---------------
 
 signoff/sca_channel.toml holds the drawn channel at tt, ss_cold and ff_hot
-with one row on the channel alone. Its bench (benches/channel_replay.sp)
-stores 1.2 V in cell 0 and cell 1, replays both through the amplifier and
-prints the odd/even difference of the replayed levels, which must lie within
-1 mV either way. Two channels read the cells in opposite orders, so that an
-effect of the read order shows apart (order_mv). The figures below come from
-``signoff run signoff/sca_channel.toml`` on the extracted layout.
+with two rows on the channel alone. Its bench (benches/channel_replay.sp)
+stores 1.2 V in cell 0 and cell 1 and replays both through the amplifier.
+The odd/even difference of the replayed levels must lie within 1 mV either
+way, and their mean error (error_mv) within 25 mV, so that the channel gain
+stays well inside the recorder's band of 0.9 to 1.05. Two channels read the
+cells in opposite orders, so that an effect of the read order shows apart
+(order_mv). The figures below come from ``signoff run
+signoff/sca_channel.toml`` on the extracted final layout.
 
 .. list-table::
    :header-rows: 1
@@ -169,21 +188,23 @@ effect of the read order shows apart (order_mv). The figures below come from
      - tt
      - ss_cold
      - ff_hot
-   * - Replayed 1.2 V, even cell, from 1.2 V
-     - -49.9
-     - -40.0
-     - -62.4
+   * - Replay error (error_mv)
+     - -14.7
+     - -9.9
+     - -20.9
    * - Odd minus even
-     - -0.11
-     - -0.25
-     - -0.12
+     - 0.04
+     - -0.18
+     - -0.19
    * - Read-order effect
-     - 0.00
-     - 0.00
      - -0.01
+     - 0.00
+     - -0.02
 
-On the schematic the same deck (``--schematic``, tt) gives -11.1 mV and an
-odd/even difference of -0.07 mV.
+On the schematic with the earlier clamp, the same deck (``--schematic``)
+gave -11.1 mV at tt, -6.6 mV at ss_cold and -17.2 mV at ff_hot, with odd/even
+differences of -0.07, -0.01 and 0.12 mV. Before REFL left the cell channel the extracted
+channel read -49.9, -40.0 and -62.4 mV.
 
 7 Recorder benches on the drawn channel
 ---------------------------------------

@@ -41,10 +41,11 @@ block. Three changes followed.
 
 The coupling of one idle top plate to REFL fell from 0.332 to 0.024 fF, that
 of the phase lines from 10.6 to 0.67 fF, and the summing node's wiring to
-ground rose from 120 to 207 fF. The figures below come from
-``signoff sim signoff/sca_channel.toml channel_replay`` at each corner on the
-extracted channel (error_mv, the mean of the odd and even cell), and the
-schematic row from the same deck with ``--schematic``.
+ground rose from 120 to 207 fF. The figures below are channel_replay's
+error_mv (the mean of the odd and even cell) on the extracted channel. The
+row after the changes comes from ``signoff run signoff/sca_channel.toml`` on
+the final layout, which also holds the redrawn plate-line clamp, and the
+schematic row from ``signoff sim`` with ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -58,9 +59,9 @@ schematic row from the same deck with ``--schematic``.
      - -40.0
      - -62.4
    * - After
-     - -15.1
-     - -10.0
-     - -21.0
+     - -14.7
+     - -9.9
+     - -20.9
    * - Schematic
      - -11.1
      - -6.6
@@ -69,5 +70,6 @@ schematic row from the same deck with ``--schematic``.
 Of what remains, about 4.6 mV at tt comes from the switch block, where the
 input pair's REFL gate contacts run past FOLD2 (5.1 fF) and AOUT, RST and
 S3B cross REFL's stubs. The falling PHOB and PHEB still couple 0.55 fF into
-REFL, which moves the replayed level up by 3.1 mV at tt (the same netlist
-with those capacitors removed reads -18.2 mV) and so hides part of the loss.
+REFL, which moves the replayed level up by 3.1 mV at tt and so hides part of
+the loss. That figure comes from the extracted netlist before the clamp was
+redrawn (-15.1 mV), which read -18.2 mV with those capacitors removed.
