@@ -38,7 +38,7 @@ The regions are listed below.
    * - Cell array
      - 32 tiles, each with its driver, cell switch and MIM capacitor, and a
        dummy capacitor at each end
-     - 541.6 x 28.7
+     - 541.6 x 28.1
    * - Switches and amplifier
      - S2, S3, sca_amp, S1, ST, S4, clamp, decode
      - 175.1 x 42.4

@@ -213,6 +213,8 @@ def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False, stack=False
             terminals.append((net, c, w + 0.18))
         cv.rect("npc", gate_x[0] + l / 2 - 0.185, w + 0.14, gate_x[-1] + l / 2 + 0.185, w + 0.51)
 
+    # Grounded li and met1 over the gate screen the source and drain columns
+    # from each other, since their li alone coupled 0.08 fF across the gate.
     if shield:
         c = gate_x[0] + l / 2
         cv.rect("li", c - 0.085, 0.0, c + 0.085, w)
