@@ -11,14 +11,17 @@ amp_loop: channel amplifier loop gain in reset and readout, readout settling
 
 * S3 (ch_switch_reset), S4 (ch_switch_lvt) and the storage cell with its
 * driver (ch_cell) are the channel's own subcircuits. The line loads below
-* are estimates of the rest of the channel.
+* take the wiring of the drawn channel (signoff extract: REFL 237 fF, PL
+* 631 fF, about 1 fF between them) and add the junctions of the parts that
+* this bench leaves out, estimated: 31 idle cell switches on REFL, and on PL
+* the 31 idle cells through their top plates, S1, ST and the clamp.
 
 * line loads: reference line, plate line, output and line coupling
 .subckt loop_lines OUT PL REFL VSS
-CREFL REFL VSS 100f $ 32 cell-switch junctions and the line, estimated
-CPL   PL   VSS 400f $ 32 bottom plates, input switches, clamp and line, estimated
+CREFL REFL VSS 290f $ extracted wiring and idle cell-switch junctions
+CPL   PL   VSS 850f $ extracted wiring, idle cells, S1, ST and clamp
 COUT  OUT  VSS 60f  $ multiplexer input and wire, estimated
-CX    PL   REFL 5f  $ coupling of the two lines, estimated
+CX    PL   REFL 1f  $ coupling of the two lines, extracted
 .ends loop_lines
 
 * amplifier with its own bias, reference and static switch drives, so that

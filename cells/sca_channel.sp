@@ -178,7 +178,7 @@ XMCQ  X    PDB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.122 as
 XMCU  PL   X     VDDA VDDA sky130_fd_pr__pfet_01v8     W=64  L=0.18 nf=8 ad=5.44 as=6.8 pd=33.36 ps=41.7 $ 4 mA at ff_hot
 XCG   VG   VSS   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
-* plate-line limit from above, on during capture only, near 1.25 V at ff_hot
+* plate-line limit from above, on during capture only, near 1.3 V at ff_hot
 * and up to 1.45 V at ss_cold.
 * A sample stored above it takes its own node below VSS whenever a low
 * sample is read, and that node then draws charge from the summing node.

@@ -52,9 +52,13 @@ that work and stands in the pending list (signoff/pending).
      - A cell holding 1.2 V while VIN undershoots to 0.2 V goes below ground
        and leaks, and an overload to 0 V wipes earlier samples.
      - serious
-     - A plate-line clamp holds the line at 0.4 V or above and stays off over
-       0.6 to 1.2 V.
-     - Channel bench at ff_hot with VIN driven to 0 V mid-capture (pending).
+     - A plate-line clamp, on in capture only, trips near 0.55 V against a
+       replica referred to VREF and sources up to 4 mA into the plate line.
+       It stays off over 0.6 to 1.2 V.
+     - Overload bench at ff_hot: VIN at 0 V for 100 ns mid-capture, every
+       other sample against a reference frame (overload_low_shift). The
+       plate line is held at 0.30 V at ss_cold, below the plan's 0.4 V
+       (pending).
    * - DR-6
      - The tracking lag is a delay in quadrature with the signal, which a
        gain and offset fit leaves in the error.
@@ -100,8 +104,10 @@ that work and stands in the pending list (signoff/pending).
      - Reset noise counted as kT/C of the summing node alone.
      - minor
      - Noise budget raised to 430 uV at tt and 460 uV at ss_hot.
-     - Noise bench. The reset term from the extracted summing-node
-       capacitance is pending with the layout.
+     - Noise bench on the extracted channel. The summing-node capacitance is
+       measured in the deck (cp_ff) and sets the readout noise gain, and the
+       reset term is the summing node's own integrated noise with the reset
+       closed.
 
 2 Findings of the second review
 -------------------------------
@@ -138,15 +144,21 @@ the design as built.
      - An input above range stores a level that takes its node below ground
        in hold and disturbs other samples.
      - serious
-     - Limit the plate line from above, near 1.25 V, during capture.
-     - Not built yet. Burst case with overdriven samples (pending).
+     - Limit the plate line from above, near 1.3 V at ff_hot, during
+       capture only.
+     - Overload bench at ff_hot with VIN at VDDA for 100 ns mid-capture
+       (overload_high_shift). Only the overdriven channel is checked; the
+       other channels are pending.
    * - R2-4
      - The channel's extracted rows sit in a configuration that judges the
        schematic, so a faulty layout would pass.
      - serious
-     - A second configuration of kind analog holds sca_channel with its
-       layout and the nonlinearity and droop rows.
-     - Not built yet (pending with the layout).
+     - sca_channel is drawn. Its [[cell]] in the recorder's configuration
+       carries the layout, so the nonlinearity, droop, pedestal and replay
+       rows are judged on the extracted channel. A configuration of kind
+       analog holds the drawn channel with its DRC, LVS and its own replay
+       rows.
+     - Every sign-off run of both configurations; the planted layout fault.
 
 3 Findings of the review of the first landing
 ---------------------------------------------
