@@ -212,12 +212,12 @@ channel read -49.9, -40.0 and -62.4 mV.
 With the layout key on sca_channel in signoff/gigue_echo.toml, the linearity
 bench at tt (``signoff sim signoff/gigue_echo.toml linearity --corner tt``)
 simulates the extracted channel with the schematics of the other blocks. On
-the final layout it gave a nonlinearity of 0.085 % against 0.113 % for the
-schematic, in 617 s of ngspice analysis time (4,809 equations, 27,131
-accepted and 2,352 rejected time points) against about 7 to 9 minutes for
-the schematic. Two earlier states of the layout gave 0.081 % (before the
-enable stacks and switch shields) and 0.113 % (before the dummy
-capacitors), so differences of that size are not resolved by this bench.
+the final layout, with REFL under the cell rail and the redrawn clamp, it
+gave a nonlinearity of 0.075 % against 0.113 % for the schematic, in 623 s
+of ngspice analysis time (27,128 accepted and 2,449 rejected time points)
+against about 7 to 9 minutes for the schematic. Earlier states of the
+layout gave 0.081 %, 0.113 % and 0.085 %, so differences of that size are
+not resolved by this bench.
 
 The amp_loop bench includes the channel's schematic file and uses its
 subcircuits (sca_amp, ch_switch_reset, ch_switch_lvt, ch_cell) directly, with
