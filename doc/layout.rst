@@ -124,7 +124,9 @@ checks on the drawn channel, and extraction is capacitance only.
    * - ``signoff extract signoff/sca_channel.toml sca_channel``
      - build/extracted/sca_channel.spice, 543 devices and 2,603 capacitors
    * - ``signoff run signoff/sca_channel.toml``
-     - SIGNOFF PASS (lock, lef, rebuilt, goals and faults not applicable)
+     - SIGNOFF PASS (lef, rebuilt and goals not applicable). The planted
+       layout fault, which ties cell 31's top plate to the plate line, fails
+       lvs as it must
 
 Antenna and density rules were not run, and the layout has no LEF.
 
