@@ -7,7 +7,10 @@ import os
 import sys
 from pathlib import Path
 
-from fresh_runs import ROOT, RunError, deck, simulate
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from fresh_runs import ROOT, RunError, linked, simulate  # noqa: E402,F401
+import fresh_runs  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
@@ -19,6 +22,11 @@ DEFAULT = ".param added_hold=0"
 HOLDS = {"short": "0", "long": f"{1e6 * droop.ADDED_HOLD:g}u"}
 
 
+def deck(hold, header, netlist):
+    """The frame deck at one hold."""
+    return fresh_runs.deck(DECK, DEFAULT, f".param added_hold={hold}", f"{hold} added", header, netlist)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -28,8 +36,7 @@ def main():
     try:
         results = {}
         for name, hold in HOLDS.items():
-            text = deck(DECK, DEFAULT, f".param added_hold={hold}", f"{hold} added", header, netlist)
-            results[name] = simulate("droop", name, text, folder)
+            results[name] = simulate("droop", name, deck(hold, header, netlist), folder)
         emit_all(droop.figures(read(results["short"]), read(results["long"]), [0]))
     except (RunError, MeasureError) as error:
         print(f"droop failed: {error}", file=sys.stderr)

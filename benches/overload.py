@@ -7,7 +7,10 @@ import os
 import sys
 from pathlib import Path
 
-from fresh_runs import ROOT, RunError, deck, simulate
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from fresh_runs import ROOT, RunError, simulate  # noqa: E402
+import fresh_runs  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
@@ -23,6 +26,11 @@ def levels(vdd):
     return {"reference": "0.9", "low": "0", "high": vdd}
 
 
+def deck(name, level, header, netlist):
+    """The frame deck at one overload level."""
+    return fresh_runs.deck(DECK, DEFAULT, f".param overload_level={level}", name, header, netlist)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -33,8 +41,7 @@ def main():
     try:
         results = {}
         for name, level in levels(vdd).items():
-            text = deck(DECK, DEFAULT, f".param overload_level={level}", name, header, netlist)
-            results[name] = simulate("overload", name, text, folder)
+            results[name] = simulate("overload", name, deck(name, level, header, netlist), folder)
         waves = {name: read(path) for name, path in results.items()}
         emit_all(overload.figures(waves["reference"], {"low": waves["low"], "high": waves["high"]}))
     except (RunError, MeasureError) as error:
