@@ -47,15 +47,15 @@ tables:
 # Benches
 # ---------------------------------------------------------------------------
 
-burst: $(LOGIC)
+burst: $(LOGIC) $(GDS)
 	signoff sim $(CONFIG) burst --corner $(CORNER)
 
-sim: $(LOGIC)
+sim: $(LOGIC) $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Outside CI: each block's short benches at the crossed corners, two runs at a
 # time, results and misses written to doc/crossed_corners.rst.
-crossed: $(LOGIC)
+crossed: $(LOGIC) $(GDS)
 	$(PYTHON) corners/crossed.py
 
 # ---------------------------------------------------------------------------

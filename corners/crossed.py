@@ -6,6 +6,7 @@
 import argparse
 import csv
 import json
+import re
 import subprocess
 import sys
 import time
@@ -16,6 +17,8 @@ from pathlib import Path
 CONFIG = Path("corners/crossed.toml")
 OUTPUT = Path("build/crossed")
 REPORT = Path("doc/crossed_corners.rst")
+DRAWN = ["sca_channel"]
+SCHEMATIC = re.compile(r"Schematic of ([^;]+);")
 
 # Longest benches first, so that two runs at a time finish close together.
 BLOCKS = [
@@ -156,6 +159,20 @@ def list_table(header, body, widths):
     return lines + [""]
 
 
+def sources(runs):
+    """Which blocks the runs simulated from their schematics and which extracted, as their logs say."""
+    schematic = set()
+    for run in runs.values():
+        for match in SCHEMATIC.finditer(run["text"]):
+            schematic.update(name.strip() for name in match[1].split(","))
+    blocks = sorted(name for name in schematic if not name.startswith("sky130_"))
+    drawn = sorted(set(DRAWN) - schematic)
+    said = f"The runs simulated {', '.join(blocks) or 'no block'} from the schematic with estimated wire loads"
+    if drawn:
+        said += f" and {', '.join(drawn)} from its extracted layout"
+    return said + ", as each run's log states."
+
+
 def write_report(corners, rows, runs, wall_seconds):
     names = [corner["name"] for corner in corners]
     lines = [
@@ -166,13 +183,12 @@ def write_report(corners, rows, runs, wall_seconds):
         "",
         "Each block's shortest benches were run once, outside CI, at corners that",
         "cross the specification's ranges of process, supply, temperature and",
-        "passives in ways the locked corners do not. Every figure comes from the",
-        "schematic with estimated wire loads, through ``signoff sim`` on",
+        "passives in ways the locked corners do not, through ``signoff sim`` on",
         f"{CONFIG}, which judges each row at the corner named in place of the",
-        "row's own corners. The linearity bench replays channel 0 alone, the wake",
-        "bench runs the whole recorder with its sequencer, and the noise figure is",
-        "an estimate from .noise plus kT/C. No extracted layout and no mismatch",
-        "sample was run here.",
+        f"row's own corners. {sources(runs)} The linearity bench replays channel 0",
+        "alone, the wake bench runs the whole recorder with its sequencer, and the",
+        "noise figure is an estimate from .noise plus kT/C. No mismatch sample was",
+        "run here.",
         "",
         "1 Corners",
         "---------",
