@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from fresh_runs import ROOT, RunError, linked, simulate  # noqa: E402,F401
+from fresh_runs import ROOT, RunError, linked, together  # noqa: E402,F401
 import fresh_runs  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
@@ -34,9 +34,8 @@ def main():
         print("droop: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells", file=sys.stderr)
         return 2
     try:
-        results = {}
-        for name, hold in HOLDS.items():
-            results[name] = simulate("droop", name, deck(hold, header, netlist), folder)
+        decks = {name: deck(hold, header, netlist) for name, hold in HOLDS.items()}
+        results = together("droop", decks, folder)
         emit_all(droop.figures(read(results["short"]), read(results["long"]), [0]))
     except (RunError, MeasureError) as error:
         print(f"droop failed: {error}", file=sys.stderr)

@@ -4,6 +4,7 @@
 
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,3 +87,10 @@ def simulate(stem, name, text, folder):
     if problems:
         raise RunError(f"the {name} run: {problems[0].strip()}; see {place / 'run.log'}")
     return place / f"{stem}.txt"
+
+
+def together(stem, decks, folder):
+    """Each deck in its own single-threaded ngspice, all at once, since no run depends on another."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = {name: pool.submit(simulate, stem, name, text, folder) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from fresh_runs import ROOT, RunError, simulate  # noqa: E402
+from fresh_runs import ROOT, RunError, together  # noqa: E402
 import fresh_runs  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
@@ -39,9 +39,8 @@ def main():
         print("overload: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set by the sign-off tool", file=sys.stderr)
         return 2
     try:
-        results = {}
-        for name, level in levels(vdd).items():
-            results[name] = simulate("overload", name, deck(name, level, header, netlist), folder)
+        decks = {name: deck(name, level, header, netlist) for name, level in levels(vdd).items()}
+        results = together("overload", decks, folder)
         waves = {name: read(path) for name, path in results.items()}
         emit_all(overload.figures(waves["reference"], {"low": waves["low"], "high": waves["high"]}))
     except (RunError, MeasureError) as error:

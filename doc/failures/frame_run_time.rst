@@ -87,3 +87,19 @@ bench cut to 50 ns) was 34,310 with pivrel at 1e-2, 32,234 at 1e-4 and
 With pivrel at 1e-6 the wake bench at ss_cold gave the same figure
 (1.675 us) in 283 s of CPU against 657 s, and the one-channel frame at tt
 gave OUT within 0.3 uV of the run without it, so the frame benches keep it.
+
+Cost on the extracted channel
+-----------------------------
+
+Once sca_channel was drawn, every frame bench simulated its extracted netlist,
+with 2,603 capacitors a channel. In the CI run on commit 8a1e5ec, with eight
+runs on eight cores and for part of the time two more beside them, the burst
+took 82.5 to 89.9 minutes of CPU a corner against 47.2 minutes at tt on the
+schematic, the one-channel frames 12 to 19 minutes, and the
+wake bench 15.4 minutes at tt against 6.1. The budget of 40 minutes for the
+burst and 8 for a one-channel frame is missed by about a factor of two, and
+the recorder's sign-off run passed 90 minutes. No attempt to cut the
+extracted netlist's cost was made yet. The overload and droop benches now
+run their frames at the same time, each in its own single-threaded ngspice,
+so that their three and two frames no longer run after one another at the
+end of the sign-off run.
