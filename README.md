@@ -25,52 +25,77 @@ Each cell switch sits on the reference side of its capacitor. During capture the
 
 ## 2 Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from a model. The figures were made by `.ci/run` on a clean clone of the configuration as committed, with an empty HOME (the CI run, whose `signoff run` ended SIGNOFF OPEN), except where the Run column names a `signoff sim` of one bench. An earlier `signoff run` without the pivot threshold of section 2.1 gave the same figures to the digits shown, except the burst at ss_cold (0.559 mV against 0.565 mV). The table gives each row's figure at the typical corner (tt, 1.8 V, 27 C) and its worst figure over the corners at which the row is judged.
+The channel (sca_channel) is drawn, and every bench that includes it simulates its extracted layout (capacitance only). The bias cell, the multiplexer, the buffer and the sequencer's input and output gates are simulated from their schematics with estimated wire loads. No figure comes from a model. The figures were made by `.ci/run` on a clean clone of commit 8a1e5ec with an empty HOME (the CI run), whose `signoff run` ended SIGNOFF PASS on the drawn channel's configuration and SIGNOFF OPEN or FAIL, not yet known: the recorder's run had not finished when the session ended (section 2.3) on the recorder's. The table gives each row's figure at the typical corner (tt, 1.8 V, 27 C) and its worst figure over the corners at which the row is judged.
 
-| Row | Limit | Figure at tt | Worst figure (corner) | Run |
+| Row | Limit | Figure at tt | Worst figure (corner) | Source |
 |---|---|---|---|---|
-| replay_typical (burst.fit_error_mv) | at most 3.0 mV | 0.290 mV | | CI run |
-| replay_corners (burst.fit_error_mv) | at most 6.0 mV | 0.290 mV | 0.844 mV (fs) | CI run |
-| nonlinearity (linearity.inl_pct) | at most 1 % | 0.113 % | 0.465 % (fs) | CI run, one channel |
-| pedestal_spread (pedestal.spread_mv) | at most 4 mV, 8 mismatch samples | 0.166 mV | | CI run, one channel |
-| droop (droop.hold_mv) | at most 15 mV, ff_hot | 1.27 mV | 2.41 mV (ff_hot) | CI run; tt from `signoff sim ... droop --corner tt` |
-| wake_up (wake.settle_us) | at most 2 us | 1.669 us | 1.675 us (ss_cold) | CI run |
-| noise (noise.total_mv) | at most 0.6 mV | 0.501 mV | 0.519 mV (ss_hot) | CI run, estimate from .noise plus kT/C |
-| readout_power (power.readout_mw) | at most 1.6 mW | 0.649 mW | | CI run |
-| powerdown_current (power.pd_ua) | at most 1 uA | 0.079 uA | | CI run, CLK at 20 MHz |
-| odd_even (pedestal.odd_even_mv), stretch | at most 1 mV, 8 mismatch samples | 0.058 mV | | CI run, one channel |
-| capture_80 (capture80.gain), stretch | at least 0.8 | 0.977 | 0.897 (ss_cold) | CI run, one channel |
-| amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | 85.8 deg | 82.5 deg (ss_cold) | CI run |
-| buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | 73.0 deg | 71.3 deg (ff_hot) | CI run |
-| bias_startup (bias_startup.start_us) | at most 2 us | 0.060 us | 0.089 us (ss_hot) | CI run |
-| amp_gap_drift (amp_gap.drift_mv), the project's own row | at most 5 mV | 0.46 mV | 1.28 mV (ff_hot) | `signoff sim ... amp_gap` at each corner, after the CI run, once the bench took the recorder's wire loads |
+| replay_typical (burst.fit_error_mv) | at most 3.0 mV | 0.263 mV | | extracted channels |
+| replay_corners (burst.fit_error_mv) | at most 6.0 mV | 0.263 mV | 0.534 mV (ss_cold) | extracted channels |
+| nonlinearity (linearity.inl_pct) | at most 1 % | 0.075 % | 0.302 % (ss_cold) | extracted channel 0 |
+| pedestal_spread (pedestal.spread_mv) | at most 4 mV, 8 mismatch samples | 0.213 mV (worst sample) | | extracted channel 0 |
+| odd_even (pedestal.odd_even_mv), stretch | at most 1 mV, 8 mismatch samples | 0.136 mV (worst sample) | | extracted channel 0 |
+| droop (droop.hold_mv) | at most 15 mV, ff_hot | | 2.17 mV (ff_hot) | extracted channel 0 |
+| wake_up (wake.settle_us) | at most 2 us | 1.673 us | 1.675 us (ss_cold) of three corners finished | extracted channels |
+| noise (noise.total_mv) | at most 0.6 mV | 0.516 mV | 0.538 mV (ss_hot) | extracted channel 0, estimate from .noise plus kT/C |
+| readout_power (power.readout_mw) | at most 1.6 mW | not finished | | extracted channels |
+| powerdown_current (power.pd_ua) | at most 1 uA | not finished | | extracted channels, CLK at 20 MHz |
+| capture_80 (capture80.gain), stretch | at least 0.8 | not finished |  | extracted channel 0 |
+| amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | 86.9 deg | 82.9 deg (ss_cold) of tt, ss_cold and ff_hot | schematic amplifier with extracted line loads, `signoff sim` before the CI run |
+| buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | not finished |  | schematic |
+| bias_startup (bias_startup.start_us) | at most 2 us | not finished |  | schematic |
+| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | not finished |  | extracted channel |
+| buffer_sweep_nonlinearity (buffer_sweep.inl_pct), own row | at most 0.1 % | 0.0025 % | 0.0089 % (ss_hot) | schematic, `signoff sim` at each corner before the CI run |
+| buffer_sweep_loop_gain (buffer_sweep.loop_gain_db), own row | at least 42 dB | 71.7 dB | 60.0 dB (ss_hot) | schematic, `signoff sim` at each corner before the CI run |
+| overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | @OL@ mV (ff_hot) | extracted channel 0 |
+| overload_high_shift (overload.high_shift_mv), own row | at most 1 mV, ff_hot | | @OH@ mV (ff_hot) | extracted channel 0 |
+| replay_odd_even (channel_replay.odd_even_mv), drawn channel | within 1 mV | 0.044 mV | -0.191 mV (ff_hot) | extracted channel |
+| replay_error (channel_replay.error_mv), drawn channel | within 25 mV | -14.7 mV | -20.9 mV (ff_hot) | extracted channel |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | |
 
-The burst at tt replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.284 mV rms on the even cells and 0.296 mV on the odd ones, channel gains of 0.976, and an aperture delay of -0.33 ns common to the recorder. Channel 0, which has the shortest settling before its sample, gives 0.287 mV against 0.263 to 0.318 mV for channels 1 to 3. The noise estimate at tt is the root sum of kT/C of a 200 fF cell, the reset noise at the summing node and the replay path's noise at OUT raised by the readout noise gain, each integrated from 10 kHz to 10 GHz.
+The burst replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.246 mV rms on the even cells and 0.280 mV on the odd ones at tt, channel gains of 0.987 to 0.991 on the extracted channels (0.976 on the schematic before the channel was drawn), and an aperture delay of 0.18 ns common to the recorder. Channel 0, which has the shortest settling before its sample (DR-11), is compared with channels 1 to 3 below.
 
-### 2.1 Simulation cost
+| Corner | Channel 0 (mV rms) | Channels 1 to 3 (mV rms) | Aperture delay (ns) |
+|---|---|---|---|
+| tt | 0.218 | 0.236 to 0.296 | 0.18 |
+| ss_cold | 0.581 | 0.491 to 0.554 | -0.80 |
+| ss_hot | 0.446 | 0.336 to 0.379 | -0.86 |
+| ff_hot | 0.207 | 0.258 to 0.325 | 0.26 |
+| fs | 0.226 | 0.230 to 0.262 | 0.08 |
 
-The frame benches run on ngspice's Sparse solver without device bypass, with a 100 ns maximum step, 2 ns edges on the readout clock and a pivot threshold of 1e-6. The design failure notes "Frame solver and its accuracy" and "Frame bench run time" give the comparisons and counters behind that choice. The CPU time of each frame run in the CI run is listed below, from ngspice's own counters, while eight runs shared the eight cores.
+"Not finished" in the table above marks a row whose runs had not ended in the CI run when these figures were copied. The pedestal figures are the worst of the eight mismatch samples at tt. The noise estimate is the root sum of kT/C of a 200 fF cell, the summing node's integrated noise with the reset closed, and the replay path's noise at OUT raised by the readout noise gain, which the bench takes from the summing-node capacitance that it measures.
 
-| Bench | Circuit | CPU at tt |
-|---|---|---|
-| burst | whole recorder, 139 us | 47.2 min (46.5 to 49.5 min at the other corners) |
-| power | whole recorder, 19 us | 10.9 min |
-| wake | whole recorder, 6 us | 6.1 min |
-| capture80 | one channel, 139 us | 9.9 min |
-| linearity | one channel, 139 us | 12.4 min |
-| pedestal | one channel, 139 us | 9.0 to 11.7 min a sample |
-| droop | one channel, 15 and 165 us | 8.9 min at ff_hot, both runs |
+### 2.1 Drawn channel
 
-The burst at tt took 118,806 Newton iterations over 32,419 time points on 11,953 equations. The same burst took 37.1 minutes in the earlier full run with about as many iterations (119,033) and more fill-in, so the difference comes from the load on the machine. The plan's budget is 40 minutes of one core for the burst at each corner and 8 minutes for a one-channel frame. On a machine loaded with eight runs the burst exceeds it by up to a quarter and the one-channel frames by up to a half. In the earlier full run, linearity took 7.4 minutes at tt. Each bench's time-out in the configuration is set from these times with room for a loaded machine. The whole `signoff run` took 63.9 minutes on eight cores (65.4 minutes for all of `.ci/run`), against the specification's aim of 30 minutes for CI and the plan's limit of 90.
+The channel is drawn by `layout/sca_channel.py` with gdstk alone, 816 um by 51.2 um. In the CI run the drawn channel had no DRC error in the kit's KLayout deck or in Magic's rules, matched its schematic in netgen (535 devices and 269 nets), and carried 3,318 fF of extracted wiring. The summing node (REFL) carries 237 fF of wiring, most of it to the ground shields that keep the plate line and the idle top plates off it, so a stored 1.2 V replays 14.7 mV low at tt (11.1 mV on the schematic). The noise bench measures the summing node's whole capacitance in its deck, 363 fF at tt, and takes the readout noise gain from it. The floorplan, matching and extracted wiring are in `doc/layout.rst`, and the plot below is made by `layout/plot.py`.
+
+![sca_channel layout](doc/sca_channel_layout.png)
+
+### 2.2 Crossed corners
+
+Each block's shortest benches were run once outside CI at four crossed corners by `make crossed`: ss at 0 C and 1.62 V with low resistors and capacitors, ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high resistors and capacitors. That run, on the schematic with the earlier plate-line clamp and before the channel was drawn, met every row at every crossed corner (linearity, amp_loop, amp_gap, wake, noise, bias_startup, buffer_loop and buffer_sweep), and its figures are in `doc/crossed_corners.rst`, which `corners/crossed.py` generated. The least margin there was the noise estimate at ff_hot_lv, 0.542 mV against 0.6 mV, a corner at which the noise row is not locked.
+
+After the channel was drawn and the clamp replaced, the channel's frame bench (linearity, channel 0, extracted) was run again at the four crossed corners with the same runner and gave 0.139, 0.126, 0.139 and 0.120 % in the order above, all met. Two of those four runs first ended at their 30-minute time-out while they ran at low priority beside the CI run, and were run again at normal priority. The other benches were not run again at the crossed corners on the drawn channel: amp_loop gave 87.4 deg at ss_cold_hv, and the remaining runs were stopped to leave the cores to the CI run.
+
+### 2.3 Simulation cost
+
+The frame benches run on ngspice's Sparse solver without device bypass, with a 100 ns maximum step, 2 ns edges on the readout clock and a pivot threshold of 1e-6. The design failure notes "Frame solver and its accuracy" and "Frame bench run time" give the comparisons and counters behind that choice. The CPU time of each frame run in the CI run is listed below, from ngspice's own counters, while eight runs shared the eight cores. For part of that time two more runs of the crossed corners shared the machine.
+
+| Bench | Circuit | CPU at tt, extracted channel | Schematic, earlier CI run |
+|---|---|---|---|
+| burst | whole recorder, 139 us | 89.9 min (82.5 to 89.1 at the other corners) | 47.2 min |
+| wake | whole recorder, 6 us | 15.4 min | 6.1 min |
+| linearity | one channel, 139 us | 12.6 min (12.2 to 15.0 at the other corners) | 12.4 min |
+| pedestal | one channel, 139 us | 14.0 to 18.6 min a sample | 9.0 to 11.7 min |
+
+The drawn channel carries 2,603 extracted capacitors, and the burst's cost nearly doubled with them. The plan's budget of 40 minutes of one core for the burst and 8 minutes for a one-channel frame is missed by about a factor of two. The CI run on commit 8a1e5ec started at 04:25 UTC, and its recorder run was still going 95 minutes later, against the plan's limit of 90 minutes and the specification's aim of 30, so its whole time is not known. The overload bench then ran its three frames one after another. It now runs them at the same time, each in its own single-threaded ngspice, as does the droop bench with its two, and the burst's time-out is 130 minutes. These two changes came after the CI run, and only the overload bench was run with them (`signoff sim` at ff_hot).
 
 Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## 3 Set-up
 
-The project needs the `signoff` sign-off tool, ngspice 45 with XSPICE and d_cosim, Verilator and the sky130A PDK under `$PDK_ROOT`, which the machine image provides, and GNU make. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
+The project needs the `signoff` sign-off tool, ngspice 45 with XSPICE and d_cosim, Verilator, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, which the machine image provides, and GNU make. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
 
-Two commands do all the set-up on a fresh machine. Each first installs the C++ compiler (when it is missing) and NumPy and pytest, and builds the sequencer from source. The first then runs the burst at typical and prints its figures. The second runs the measurement tests, the sequencer's edge test and `signoff run` on the configuration, then prints the pending list.
+Two commands do all the set-up on a fresh machine. Each first installs the C++ compiler (when it is missing), NumPy, pytest and gdstk, builds the sequencer from source and draws the channel (`make layout`). The first then runs the burst at typical and prints its figures. The second runs the measurement tests and the sequencer's edge test, then `signoff run` on the drawn channel's configuration and on the recorder's, and prints the pending list.
 
 ```
 make burst
@@ -109,5 +134,6 @@ PD high holds the analog off. When PD falls the bias starts and the amplifiers s
 | tables | gm/ID and delay tables with their generator |
 | signoff | the configuration, the locked limits and the pending list |
 | corners | the crossed corners, run outside CI, and their runner |
-| tests | pytest tests of the measurements and of the sequencer's edges, with their inputs in `tests/cases` |
-| doc | the design review table and the notes on design failures |
+| layout | the gdstk script that draws sca_channel, and the script that plots it |
+| tests | pytest tests of the measurements and of the sequencer's edges, with their inputs and the planted faults' patches in `tests/cases` |
+| doc | the design review table, the channel's layout, the crossed-corner results and the notes on design failures |
