@@ -46,8 +46,8 @@ The channel (sca_channel) is drawn, and every bench that includes it simulates i
 | amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | not finished |  | extracted channel |
 | buffer_sweep_nonlinearity (buffer_sweep.inl_pct), own row | at most 0.1 % | 0.0025 % | 0.0089 % (ss_hot) | schematic, `signoff sim` at each corner before the CI run |
 | buffer_sweep_loop_gain (buffer_sweep.loop_gain_db), own row | at least 42 dB | 71.7 dB | 60.0 dB (ss_hot) | schematic, `signoff sim` at each corner before the CI run |
-| overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | @OL@ mV (ff_hot) | extracted channel 0 |
-| overload_high_shift (overload.high_shift_mv), own row | at most 1 mV, ff_hot | | @OH@ mV (ff_hot) | extracted channel 0 |
+| overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | 0.288 mV (ff_hot) | extracted channel 0, `signoff sim` after the CI run, frames run together |
+| overload_high_shift (overload.high_shift_mv), own row | at most 1 mV, ff_hot | | 0.439 mV (ff_hot) | extracted channel 0, `signoff sim` after the CI run, frames run together |
 | replay_odd_even (channel_replay.odd_even_mv), drawn channel | within 1 mV | 0.044 mV | -0.191 mV (ff_hot) | extracted channel |
 | replay_error (channel_replay.error_mv), drawn channel | within 25 mV | -14.7 mV | -20.9 mV (ff_hot) | extracted channel |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | |
@@ -87,7 +87,7 @@ The frame benches run on ngspice's Sparse solver without device bypass, with a 1
 | linearity | one channel, 139 us | 12.6 min (12.2 to 15.0 at the other corners) | 12.4 min |
 | pedestal | one channel, 139 us | 14.0 to 18.6 min a sample | 9.0 to 11.7 min |
 
-The drawn channel carries 2,603 extracted capacitors, and the burst's cost nearly doubled with them. The plan's budget of 40 minutes of one core for the burst and 8 minutes for a one-channel frame is missed by about a factor of two. The CI run on commit 8a1e5ec started at 04:25 UTC, and its recorder run was still going 95 minutes later, against the plan's limit of 90 minutes and the specification's aim of 30, so its whole time is not known. The overload bench then ran its three frames one after another. It now runs them at the same time, each in its own single-threaded ngspice, as does the droop bench with its two, and the burst's time-out is 130 minutes. These two changes came after the CI run, and only the overload bench was run with them (`signoff sim` at ff_hot).
+The drawn channel carries 2,603 extracted capacitors, and the burst's cost nearly doubled with them. The plan's budget of 40 minutes of one core for the burst and 8 minutes for a one-channel frame is missed by about a factor of two. The CI run on commit 8a1e5ec started at 04:25 UTC, and its recorder run was still going 95 minutes later, against the plan's limit of 90 minutes and the specification's aim of 30, so its whole time is not known. The overload bench then ran its three frames one after another. It now runs them at the same time, each in its own single-threaded ngspice, as does the droop bench with its two, and the burst's time-out is 130 minutes. These two changes came after the CI run, and only the overload bench was run with them (`signoff sim` at ff_hot, its three frames together in about 20 minutes of wall time beside the CI run).
 
 Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
