@@ -35,15 +35,15 @@ The channel (sca_channel) is drawn, and every bench that includes it simulates i
 | pedestal_spread (pedestal.spread_mv) | at most 4 mV, 8 mismatch samples | 0.213 mV (worst sample) | | extracted channel 0 |
 | odd_even (pedestal.odd_even_mv), stretch | at most 1 mV, 8 mismatch samples | 0.136 mV (worst sample) | | extracted channel 0 |
 | droop (droop.hold_mv) | at most 15 mV, ff_hot | | 2.17 mV (ff_hot) | extracted channel 0 |
-| wake_up (wake.settle_us) | at most 2 us | 1.673 us | 1.675 us (ss_cold) of three corners finished | extracted channels |
+| wake_up (wake.settle_us) | at most 2 us | 1.673 us | 1.675 us (ss_cold) | extracted channels |
 | noise (noise.total_mv) | at most 0.6 mV | 0.516 mV | 0.538 mV (ss_hot) | extracted channel 0, estimate from .noise plus kT/C |
 | readout_power (power.readout_mw) | at most 1.6 mW | not finished | | extracted channels |
 | powerdown_current (power.pd_ua) | at most 1 uA | not finished | | extracted channels, CLK at 20 MHz |
-| capture_80 (capture80.gain), stretch | at least 0.8 | not finished |  | extracted channel 0 |
-| amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | 86.9 deg | 82.9 deg (ss_cold) of tt, ss_cold and ff_hot | schematic amplifier with extracted line loads, `signoff sim` before the CI run |
-| buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | not finished |  | schematic |
-| bias_startup (bias_startup.start_us) | at most 2 us | not finished |  | schematic |
-| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | not finished |  | extracted channel |
+| capture_80 (capture80.gain), stretch | at least 0.8 | 0.990 | not finished at the other corners | extracted channel 0 |
+| amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | 86.9 deg | 82.9 deg (ss_cold) | schematic amplifier with extracted line loads |
+| buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | 73.0 deg | 71.3 deg (ff_hot) | schematic |
+| bias_startup (bias_startup.start_us) | at most 2 us | 0.060 us | 0.089 us (ss_hot) | schematic |
+| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | **20.3 mV, missed** | **26.6 mV (ff_hot), missed** | extracted channel; listed in signoff/pending |
 | buffer_sweep_nonlinearity (buffer_sweep.inl_pct), own row | at most 0.1 % | 0.0025 % | 0.0089 % (ss_hot) | schematic, `signoff sim` at each corner before the CI run |
 | buffer_sweep_loop_gain (buffer_sweep.loop_gain_db), own row | at least 42 dB | 71.7 dB | 60.0 dB (ss_hot) | schematic, `signoff sim` at each corner before the CI run |
 | overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | 0.288 mV (ff_hot) | extracted channel 0, `signoff sim` after the CI run, frames run together |
