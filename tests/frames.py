@@ -2,6 +2,9 @@
 # frames.py    synthetic recorder frames for the measurement tests
 # ---------------------------------------------------------------------------
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 
 VDD = 1.8
@@ -54,3 +57,12 @@ def write(waves, path):
     with open(path, "w") as stream:
         stream.write(" ".join(names) + "\n")
         np.savetxt(stream, np.column_stack([waves[name] for name in names]), fmt="%.9e")
+
+
+def bench_script(name):
+    """A command bench under benches/, loaded as a module for its deck functions."""
+    path = Path(__file__).resolve().parent.parent / "benches" / f"{name}.py"
+    specification = importlib.util.spec_from_file_location(f"{name}_bench", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module

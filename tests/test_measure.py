@@ -2,7 +2,6 @@
 # test_measure.py    measurement code on inputs with known answers
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -366,15 +365,8 @@ def test_dead_inverted_or_halved_channel_fails_the_droop(replayed):
         droop.figures(*droop_pair(before, before, source=1.2), [0])
 
 
-def droop_bench():
-    specification = importlib.util.spec_from_file_location("droop_bench", ROOT / "benches" / "droop.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
 def test_droop_decks_differ_in_the_hold_alone():
-    bench = droop_bench()
+    bench = frames.bench_script("droop")
     short, long = (bench.deck(hold, "/h/header.spice", "/h/cells.spice").split("\n") for hold in bench.HOLDS.values())
     differing = [(one, other) for one, other in zip(short, long) if one != other]
     assert len(short) == len(long)
@@ -384,7 +376,7 @@ def test_droop_decks_differ_in_the_hold_alone():
 
 
 def test_droop_deck_links_its_library(tmp_path):
-    bench = droop_bench()
+    bench = frames.bench_script("droop")
     text = bench.linked('.model seq_logic d_cosim(simulation = "/X/y.so")'.replace("/X/y.so", str(ROOT / "build" / "logic" / "sca_seq_cosim.so")), tmp_path)
     assert 'simulation = "./cosim0.so"' in text
     assert (tmp_path / "cosim0.so").resolve() == (ROOT / "build" / "logic" / "sca_seq_cosim.so").resolve()

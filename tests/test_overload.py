@@ -2,7 +2,6 @@
 # test_overload.py    overload measurement on synthetic frames
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -133,15 +132,8 @@ def test_missing_run_fails(tmp_path):
     assert "shift_mv" not in result.stdout
 
 
-def overload_bench():
-    specification = importlib.util.spec_from_file_location("overload_bench", ROOT / "benches" / "overload.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
 def test_overload_decks_differ_in_the_level_alone():
-    bench = overload_bench()
+    bench = frames.bench_script("overload")
     decks = {name: bench.deck(name, level, "/h/header.spice", "/h/cells.spice").split("\n")
              for name, level in bench.levels("1.98").items()}
     reference = decks["reference"]
