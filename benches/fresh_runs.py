@@ -2,6 +2,7 @@
 # fresh_runs.py    one frame deck run in fresh ngspice processes
 # ---------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -79,7 +80,8 @@ def simulate(stem, name, text, folder):
     (place / f"{stem}.sp").write_text(linked(text, place))
     (place / f"{stem}.txt").unlink(missing_ok=True)
     with open(place / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
     output = (place / "run.log").read_text(errors="replace")
     if done.returncode != 0:
         raise RunError(f"ngspice exited with {done.returncode} on the {name} run; see {place / 'run.log'}")

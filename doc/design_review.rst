@@ -240,6 +240,11 @@ The findings below were each fixed or given a run.
        drifted by 10 to 25 mV in that gap.
      - serious
      - S3 is its nfet and a half-size dummy alone. The drift is 1.3 mV or
-       less at every corner.
-     - amp_gap bench at every corner; the note "Reset switch pfet charge in
-       the readout gap".
+       less at every corner on the schematic. On the first drawn channel the
+       wiring of RST and S3B coupled unequally into REFL and the drift was
+       15 to 27 mV; the gate lines now run below REFL's track with their
+       couplings trimmed to 0.74 and 0.73 fF, and the extracted channel
+       drifts by 1.45 to 1.91 mV.
+     - amp_gap bench at every corner on the extracted channel; the notes
+       "Reset switch pfet charge in the readout gap" and "Readout-gap drift
+       on the drawn channel".

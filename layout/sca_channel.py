@@ -620,8 +620,10 @@ def amplifier(b):
 
 
 def right_block():
-    tracks = ["REFL", "VREF", "TAIL", "FOLD1", "FOLD2", "AOUT", "PL", "VIN", "VTEST", "S1", "S1B", "ST", "STB",
-              "S2", "S2B", "RST", "S3B", "RDO", "S4B", "TRK", "TST", "TSTB", "NX1", "NX2",
+    # RST and S3B run below REFL, so that neither gate line crosses the
+    # summing node's track on its way to the reset switch and its dummy.
+    tracks = ["RST", "S3B", "VREF", "REFL", "TAIL", "FOLD1", "FOLD2", "AOUT", "PL", "VIN", "VTEST", "S1", "S1B",
+              "ST", "STB", "S2", "S2B", "RDO", "S4B", "TRK", "TST", "TSTB", "NX1", "NX2",
               "NX3", "CLR", "CLRX", "CLRD", "PD", "PDB", "VG", "X", "Y", "M", "VR", "IBIAS", "APDB", "VBN1",
               "VBP2", "BIASP", "VBN2", "BIASN", "MIR", "TOP1", "TOP2", "VDDA"]
     b = Block(tracks)
@@ -629,7 +631,9 @@ def right_block():
     # reference and reset switches beside the input pair, to keep REFL short
     b.n(2.0, 0.15, ["REFL", "VREF", "REFL"], "S2", nf=2)
     b.p(2.0, 0.15, ["VREF", "REFL"], "S2B")
-    b.n(1.0, 0.15, ["AOUT", "REFL"], "RST")
+    # The switch and its half-size dummy each have one REFL stub beside their
+    # gate stub, so their edges couple alike into the floating summing node.
+    b.n(1.0, 0.15, ["REFL", "AOUT"], "RST")
     b.n(0.5, 0.15, ["REFL", "REFL"], "S3B")
     amplifier(b)
 
@@ -696,9 +700,11 @@ def channel():
     x_jog2 = snap(x_jog1 + 1.0)
     x_array = snap(x_jog2 + 1.5 + pitch)
     x_end = snap(x_array + CELLS * pitch)
-    x_pl, x_pd_r, x_clr_r = x_end + pitch + 2.0, x_end + pitch + 3.2, x_end + pitch + 4.0
-    x_pdb_r = x_end + pitch + 4.8
-    x_vss_r, x_vdd_r = x_end + pitch + 6.0, x_end + pitch + 7.4
+    # The supply stacks stand left of the PD, CLR and PDB drops, so that those
+    # tracks, which leave the right block to the left, never cross them.
+    x_pl = x_end + pitch + 2.0
+    x_vss_r, x_vdd_r = x_end + pitch + 3.4, x_end + pitch + 4.6
+    x_pd_r, x_clr_r, x_pdb_r = x_end + pitch + 5.8, x_end + pitch + 6.6, x_end + pitch + 7.4
     x_right = snap(x_end + pitch + 8.8)
     x_a, x_b, x_w = x_half - 0.8, x_half - 1.6, x_half - 2.4
     x_ne, x_no = x_half - 3.2, x_half - 4.0
@@ -834,7 +840,10 @@ def channel():
     x_vg = snap(x_cg + 5.6)
     right.extend_to = {"REFL": [-0.2], "PL": [-(x_right - x_pl)], "PD": [-(x_right - x_pd_r)],
                        "CLR": [-(x_right - x_clr_r)], "PDB": [-(x_right - x_pdb_r)],
-                       "VG": [x_vg - x_right]}
+                       "VG": [x_vg - x_right],
+                       # S3B reaches over one more REFL stub than RST does: this trims the
+                       # dummy's wiring coupling into REFL to the switch's (0.73 and 0.74 fF)
+                       "S3B": [next(d["x"] for d in right.devices if d["gates"] == ["S2"]) + 1.0]}
     right.draw(x_right, y_right, 1,
                label_tracks=("VIN", "VTEST", "VREF", "AOUT", "IBIAS", "TRK", "TST", "RST", "RDO"))
     x_refl = snap(x_end + 0.3)
