@@ -53,10 +53,11 @@ burst: $(LOGIC) $(GDS)
 sim: $(LOGIC) $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Outside CI: each block's short benches at the crossed corners, two runs at a
-# time, results and misses written to doc/crossed_corners.rst.
+# Outside CI: each block's short benches at the crossed corners, JOBS runs at a
+# time (two unless given), results and misses written to doc/crossed_corners.rst.
+JOBS ?= 2
 crossed: $(LOGIC) $(GDS)
-	$(PYTHON) corners/crossed.py
+	$(PYTHON) corners/crossed.py --parallel $(JOBS)
 
 # ---------------------------------------------------------------------------
 # Tests

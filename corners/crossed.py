@@ -20,7 +20,7 @@ REPORT = Path("doc/crossed_corners.rst")
 DRAWN = ["sca_channel"]
 SCHEMATIC = re.compile(r"Schematic of ([^;]+);")
 
-# Longest benches first, so that two runs at a time finish close together.
+# Longest benches first, so that the runs at a time finish close together.
 BLOCKS = [
     ("sca_channel with its amplifier", ["linearity", "amp_loop", "amp_gap"]),
     ("whole recorder with its sequencer", ["wake"]),
@@ -173,7 +173,7 @@ def sources(runs):
     return said + ", as each run's log states."
 
 
-def write_report(corners, rows, runs, wall_seconds):
+def write_report(corners, rows, runs, wall_seconds, parallel):
     names = [corner["name"] for corner in corners]
     lines = [
         "Crossed corners of gigue-echo",
@@ -231,8 +231,9 @@ def write_report(corners, rows, runs, wall_seconds):
         lines += ["Every row listed above was met at every crossed corner.", ""]
 
     lines += ["4 Run time", "----------", "",
-              "The wall time of each run is listed below, with two runs at a time on a",
-              "shared machine.", ""]
+              "The wall time of each run is listed below, with "
+              + (f"{parallel} runs at a time" if parallel else "an unrecorded number of runs at a time")
+              + " on the eight cores.", ""]
     body = [[bench] + [f"{runs[(name, bench)]['seconds']:.0f}" for name in names]
             for _, benches in BLOCKS for bench in benches]
     lines += list_table(["Bench (s)"] + names, body, [16] + [12] * len(names))
@@ -269,19 +270,20 @@ def main():
     wall = OUTPUT / "wall.json"
     if options.report:
         results = [recorded(*job) for job in jobs]
-        wall_seconds = json.loads(wall.read_text())["seconds"] if wall.is_file() else None
+        recorded_wall = json.loads(wall.read_text()) if wall.is_file() else {}
+        wall_seconds, parallel = recorded_wall.get("seconds"), recorded_wall.get("parallel")
     else:
         start = time.monotonic()
         with ThreadPoolExecutor(max_workers=options.parallel) as pool:
             results = list(pool.map(lambda job: simulate(*job), jobs))
-        wall_seconds = time.monotonic() - start
-        wall.write_text(json.dumps({"seconds": wall_seconds}))
+        wall_seconds, parallel = time.monotonic() - start, options.parallel
+        wall.write_text(json.dumps({"seconds": wall_seconds, "parallel": parallel}))
 
     runs = {}
     for run in results:
         run["verdicts"] = verdicts(run, rows_of(run["bench"], rows))
         runs[(run["corner"], run["bench"])] = run
-    failures = write_report(corners, rows, runs, wall_seconds)
+    failures = write_report(corners, rows, runs, wall_seconds, parallel)
     print(f"{len(failures)} rows missed or without a figure; results in {REPORT}")
     return 1 if failures else 0
 

@@ -103,3 +103,88 @@ extracted netlist's cost was made yet. The overload and droop benches now
 run their frames at the same time, each in its own single-threaded ngspice,
 so that their three and two frames no longer run after one another at the
 end of the sign-off run.
+
+Attempts on the extracted channel
+---------------------------------
+
+Each attempt below is a copy of a deck that `signoff sim` wrote at tt, run by
+hand in one ngspice thread (ngspice's num_threads at 1, as signoff sets it),
+two or three copies at a time on the eight cores, and cut short: the
+one-channel linearity frame at 20 us (capture and 14.5 us of readout), the
+whole-recorder burst at 12 us (capture and 6.5 us of readout). Paired copies
+ran side by side, so their seconds compare, though other runs shared the
+machine for part of the time; iterations and time points compare across all
+of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Iterations
+     - Time points
+     - Analysis (s)
+     - Load / factor / solve (s)
+   * - linearity, schematic channel
+     - 26,617
+     - 7,721
+     - 186
+     - 119 / 33 / 16
+   * - linearity, extracted channel
+     - 27,933
+     - 8,088
+     - 244
+     - 144 / 54 / 22
+   * - burst, schematic channels
+     - 23,479
+     - 6,360
+     - 822
+     - 436 / 212 / 128
+   * - burst, extracted channels
+     - 24,929
+     - 6,865
+     - 1,399
+     - 666 / 442 / 212
+   * - burst, extracted, every coupling capacitor moved to ground at both ends
+     - 23,064
+     - 6,672
+     - 1,088
+     - 594 / 252 / 148
+   * - burst, extracted (paired run)
+     - 24,976
+     - 6,874
+     - 1,374
+     - 663 / 422 / 205
+   * - burst, extracted, couplings between two logic-driven nets moved to
+       ground (882 of 2,334 a channel)
+     - 23,956
+     - 6,779
+     - 1,274
+     - 649 / 352 / 185
+
+The extracted channel adds 24 % to the one-channel frame's non-zero matrix
+entries (32,941 against 26,627) and 35 % to the burst's (95,196 against
+70,274), and Sparse's factor time grows faster than that, so the burst pays
+most: 1.7 times the schematic's seconds over its first 12 us. Moving every
+coupling to ground would take a fifth off, but the couplings into the held top
+plates, the select latches and the summing node are what the extraction is
+for (the notes on the drawn channel trace replay errors of several millivolts
+to single femtofarads), and grounding only the couplings between two nets
+that logic always drives took 7 % off. Neither was kept.
+
+A readout clock without breakpoints was also tried: the PULSE source of the
+readout clock replaced by a behavioural source with tanh-shaped edges of the
+same 10 to 90 % time, on the linearity copy. It took 7,106 time points
+against 8,093 but 28,063 iterations against 27,941, and it stepped over whole
+clock edges in the quiet readout (one step of 87 ns from before a rising edge
+to after it), so the sequencer saw those edges late. It was not kept: every
+edge stays a breakpoint.
+
+In a quiet readout period each clock edge costs about 16 time points, most of
+them while the step doubles back from about 0.01 ns to the 100 ns maximum
+after the breakpoint at the end of the edge; ngspice cuts the step after each
+breakpoint and lets it at most double a step. Device evaluation is about half
+of the burst's time and 60 % of a one-channel frame's, at some 8 us of CPU a
+transistor a Newton iteration. No option tried here changes either without
+changing what the circuit does or the accuracy kept in the note "Frame solver
+and its accuracy", so the budgets of 40 minutes a corner for the burst and 8
+for a one-channel frame stay missed on the extracted channel.

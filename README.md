@@ -43,7 +43,7 @@ The channel (sca_channel) is drawn, and every bench that includes it simulates i
 | amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | 86.9 deg | 82.9 deg (ss_cold) | schematic amplifier with extracted line loads |
 | buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | 73.0 deg | 71.3 deg (ff_hot) | schematic |
 | bias_startup (bias_startup.start_us) | at most 2 us | 0.060 us | 0.089 us (ss_hot) | schematic |
-| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | **20.3 mV, missed** | **26.6 mV (ff_hot), missed** | extracted channel; listed in signoff/pending |
+| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | 1.51 mV | 1.91 mV (fs) | extracted channel, `signoff sim` at each corner before the CI run |
 | buffer_sweep_nonlinearity (buffer_sweep.inl_pct), own row | at most 0.1 % | 0.0025 % | 0.0089 % (ss_hot) | schematic, `signoff sim` at each corner before the CI run |
 | buffer_sweep_loop_gain (buffer_sweep.loop_gain_db), own row | at least 42 dB | 71.7 dB | 60.0 dB (ss_hot) | schematic, `signoff sim` at each corner before the CI run |
 | overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | 0.288 mV (ff_hot) | extracted channel 0, `signoff sim` after the CI run, frames run together |
@@ -72,9 +72,7 @@ The channel is drawn by `layout/sca_channel.py` with gdstk alone, 816 um by 51.2
 
 ### 2.2 Crossed corners
 
-Each block's shortest benches were run once outside CI at four crossed corners by `make crossed`: ss at 0 C and 1.62 V with low resistors and capacitors, ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high resistors and capacitors. That run, on the schematic with the earlier plate-line clamp and before the channel was drawn, met every row at every crossed corner (linearity, amp_loop, amp_gap, wake, noise, bias_startup, buffer_loop and buffer_sweep), and its figures are in `doc/crossed_corners.rst`, which `corners/crossed.py` generated. The least margin there was the noise estimate at ff_hot_lv, 0.542 mV against 0.6 mV, a corner at which the noise row is not locked.
-
-After the channel was drawn and the clamp replaced, the channel's frame bench (linearity, channel 0, extracted) was run again at the four crossed corners with the same runner and gave 0.139, 0.126, 0.139 and 0.120 % in the order above, all met. Two of those four runs first ended at their 30-minute time-out while they ran at low priority beside the CI run, and were run again at normal priority. The other benches were not run again at the crossed corners on the drawn channel: amp_loop gave 87.4 deg at ss_cold_hv, and the remaining runs were stopped to leave the cores to the CI run.
+Each block's shortest benches were run once outside CI at four crossed corners by `make crossed`: ss at 0 C and 1.62 V with low resistors and capacitors, ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high resistors and capacitors. The last run, on the final design with the channel's extracted layout (linearity, amp_loop, amp_gap, wake, noise, bias_startup, buffer_loop and buffer_sweep, eight runs at a time, 20 minutes), met every row at every crossed corner, and its figures are in `doc/crossed_corners.rst`, which `corners/crossed.py` generated. The least margins there were the buffer's loop gain at ff_hot_lv (48.2 dB against 42 dB), the noise estimate at ff_hot_lv (0.558 mV against 0.6 mV, a corner at which the noise row is not locked) and the wake-up time at ss_cold_rclow (1.762 us against 2 us). The readout-gap drift was 1.21 to 1.87 mV.
 
 ### 2.3 Simulation cost
 
