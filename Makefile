@@ -70,12 +70,17 @@ signoff: $(LOGIC) $(GDS)
 	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
+# The recorder's sign-off run is by far the longest, so it starts first, and
+# pytest and the drawn channel's run share the cores with its first minutes.
+# Its report follows theirs, and the target fails if any of the three does.
 test: $(LOGIC) $(GDS)
-	$(PYTHON) -m pytest -q tests
-	signoff run $(DRAWN)
-	signoff run $(CONFIG)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	signoff run $(CONFIG) > build/recorder_signoff.log 2>&1 & recorder=$$!; \
+	$(PYTHON) -m pytest -q tests; tests=$$?; \
+	signoff run $(DRAWN); drawn=$$?; \
+	wait $$recorder; status=$$?; \
+	cat build/recorder_signoff.log; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	[ $$tests -eq 0 ] && [ $$drawn -eq 0 ] && [ $$status -eq 0 ]
 
 clean:
 	rm -rf build spec

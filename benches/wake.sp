@@ -20,7 +20,11 @@ RS3 vs3 vin3 50
 set wr_vecnames
 set wr_singlescale
 save v(pd) v(out) v(xrec.trk)
-tran 1n 6u 0 2n
+* A 10 ns maximum step: the clock's edges every 25 ns set the steps, and the
+* settling time is read at the first time point in the band, so within one
+* step of its true value and never early. Against a 2 ns maximum step it read
+* 1.6826 us for 1.6730 us at tt, with a quarter fewer Newton iterations.
+tran 1n 6u 0 10n
 rusage all
 wrdata wake.txt v(pd) v(out)
 

@@ -191,7 +191,9 @@ The findings below were each fixed or given a run.
      - serious
      - A 100 ns maximum step and 2 ns readout clock edges, measured with
        ngspice's counters. Each bench's time-out is set from its measured
-       run time.
+       run time. On the extracted channel the budgets are missed: moving
+       coupling capacitors to ground and a readout clock without breakpoints
+       were tried and not kept, and the miss is listed in signoff/pending.
      - The note "Frame bench run time"; the per-bench CPU and the whole
        sign-off run time in the README.
    * - RV-3

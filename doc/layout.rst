@@ -98,6 +98,14 @@ are drawn as adjacent pairs. XMP5 and XMP6 are each drawn as two parallel
 distance from p-diffusion to an n-tap (LU.3).
 
 S2, S3 and the input pair are placed next to the array to keep REFL short.
+S3's switch and its half-size dummy open and close together in readout, when
+REFL floats for 125 ns, so their gate lines must couple equally into REFL. In
+the switch block RST and S3B run on the two lowest tracks, below VREF and
+REFL, so that neither gate line crosses REFL's track, and each of the two
+devices has one REFL column beside its gate stub. S3B's track reaches over one
+more REFL stub than RST's does, which trims the two couplings to 0.74 fF
+(RST) and 0.73 fF (S3B); the note "Readout-gap drift on the drawn channel"
+gives the runs.
 A dummy capacitor, with its top plate tied to the plate line, stands one
 pitch beyond each end cell, so that every cell's capacitor has a neighbour on
 both sides. The end cells still have no dummy transistors beside them, and
@@ -120,9 +128,9 @@ checks on the drawn channel, and extraction is capacitance only.
    * - ``signoff run signoff/sca_channel.toml --only drc,lvs,pex``
      - drc pass (KLayout deck and Magic full rules, no error), lvs pass
        (535 devices and 269 nets match, the two dummy capacitors dropped as
-       shorted), pex pass (3,318 fF of wiring)
+       shorted), pex pass (3,315 fF of wiring)
    * - ``signoff extract signoff/sca_channel.toml sca_channel``
-     - build/extracted/sca_channel.spice, 543 devices and 2,603 capacitors
+     - build/extracted/sca_channel.spice, 543 devices and 2,604 capacitors
    * - ``signoff run signoff/sca_channel.toml``
      - SIGNOFF PASS (lef, rebuilt and goals not applicable). The planted
        layout fault, which ties cell 31's top plate to the plate line, fails
@@ -144,8 +152,8 @@ come from the extracted layout.
      - Total (fF)
      - Largest parts (fF)
    * - REFL
-     - 237.4
-     - VSS 207.2, VREF 8.9, FOLD2 5.5, PHOB and PHEB 0.55, PL 0.44, idle top plates 0.56 (0.018 each)
+     - 237.7
+     - VSS 207.1, VREF 9.0, FOLD2 5.3, RST 0.74, S3B 0.73, PHOB and PHEB 0.55, PL 0.54, idle top plates 0.56 (0.018 each)
    * - PL
      - 630.9
      - top plates 366 (11.4 each, beside the MIM devices), VSS 137, VDDA 37, AOUT 22.7
