@@ -188,3 +188,25 @@ transistor a Newton iteration. No option tried here changes either without
 changing what the circuit does or the accuracy kept in the note "Frame solver
 and its accuracy", so the budgets of 40 minutes a corner for the burst and 8
 for a one-channel frame stay missed on the extracted channel.
+
+Changes after the CI run on commit 59b2d46
+------------------------------------------
+
+That CI run (section 2.3 of the README) took longer than the 120 minutes in
+which CI must finish on this machine, so three changes followed, each checked
+with `signoff sim` at tt on the extracted channel while the end of that CI run
+still shared the machine:
+
+* Every 139 us frame (burst, linearity, capture80, pedestal, overload) now
+  ends at t_read + 129.1 us, 0.1 us after the ADC read of its 128th strobe,
+  instead of 4.4 us later. Linearity at tt took 98,582 iterations against
+  100,771 and gave the same figure, 0.0759327 %.
+* The wake bench's maximum step is 10 ns instead of 2 ns, since the 20 MHz
+  clock's edges set its steps. At tt it took 13,657 iterations against 18,286
+  and 4,452 time points against 6,413, and read 1.6826 us against 1.6730 us:
+  the settling time is taken at the first time point in the band, so it can
+  only read late, by one step at most.
+* `make test` starts the recorder's sign-off run first and runs pytest and
+  the drawn channel's sign-off run beside it, instead of before it.
+
+The whole CI run was not repeated after these changes.

@@ -25,44 +25,44 @@ Each cell switch sits on the reference side of its capacitor. During capture the
 
 ## 2 Results
 
-The channel (sca_channel) is drawn, and every bench that includes it simulates its extracted layout (capacitance only). The bias cell, the multiplexer, the buffer and the sequencer's input and output gates are simulated from their schematics with estimated wire loads. No figure comes from a model. The figures were made by `.ci/run` on a clean clone of commit 8a1e5ec with an empty HOME (the CI run), whose `signoff run` ended SIGNOFF PASS on the drawn channel's configuration and SIGNOFF OPEN or FAIL, not yet known: the recorder's run had not finished when the session ended (section 2.3) on the recorder's. The table gives each row's figure at the typical corner (tt, 1.8 V, 27 C) and its worst figure over the corners at which the row is judged.
+The channel (sca_channel) is drawn, and every bench that includes it simulates its extracted layout (capacitance only). The bias cell, the multiplexer, the buffer and the sequencer's input and output gates are simulated from their schematics with estimated wire loads. No figure comes from a model. The figures were made by `.ci/run` on a clean clone of commit 59b2d46 with an empty HOME (the CI run). It took 142 minutes and failed: the drawn channel's configuration ended SIGNOFF PASS, but in the recorder's the power bench was stopped at its 30-minute time-out, so readout_power and powerdown_current got no figure, and the recorder's run ended SIGNOFF FAIL (section 2.3). Every other row with a bench was met. The table gives each row's figure at the typical corner (tt, 1.8 V, 27 C) and its worst figure over the corners at which the row is judged.
 
 | Row | Limit | Figure at tt | Worst figure (corner) | Source |
 |---|---|---|---|---|
-| replay_typical (burst.fit_error_mv) | at most 3.0 mV | 0.263 mV | | extracted channels |
-| replay_corners (burst.fit_error_mv) | at most 6.0 mV | 0.263 mV | 0.534 mV (ss_cold) | extracted channels |
-| nonlinearity (linearity.inl_pct) | at most 1 % | 0.075 % | 0.302 % (ss_cold) | extracted channel 0 |
-| pedestal_spread (pedestal.spread_mv) | at most 4 mV, 8 mismatch samples | 0.213 mV (worst sample) | | extracted channel 0 |
-| odd_even (pedestal.odd_even_mv), stretch | at most 1 mV, 8 mismatch samples | 0.136 mV (worst sample) | | extracted channel 0 |
+| replay_typical (burst.fit_error_mv) | at most 3.0 mV | 0.260 mV | | extracted channels |
+| replay_corners (burst.fit_error_mv) | at most 6.0 mV | 0.260 mV | 0.526 mV (ss_cold) | extracted channels |
+| nonlinearity (linearity.inl_pct) | at most 1 % | 0.076 % | 0.288 % (ss_cold) | extracted channel 0 |
+| pedestal_spread (pedestal.spread_mv) | at most 4 mV, 8 mismatch samples | 0.192 mV (worst sample) | | extracted channel 0 |
+| odd_even (pedestal.odd_even_mv), stretch | at most 1 mV, 8 mismatch samples | 0.120 mV (worst sample) | | extracted channel 0 |
 | droop (droop.hold_mv) | at most 15 mV, ff_hot | | 2.17 mV (ff_hot) | extracted channel 0 |
-| wake_up (wake.settle_us) | at most 2 us | 1.673 us | 1.675 us (ss_cold) | extracted channels |
+| wake_up (wake.settle_us) | at most 2 us | 1.673 us | 1.677 us (ss_cold) | extracted channels, 2 ns maximum step (now 10 ns, 1.683 us at tt by `signoff sim`) |
 | noise (noise.total_mv) | at most 0.6 mV | 0.516 mV | 0.538 mV (ss_hot) | extracted channel 0, estimate from .noise plus kT/C |
-| readout_power (power.readout_mw) | at most 1.6 mW | not finished | | extracted channels |
-| powerdown_current (power.pd_ua) | at most 1 uA | not finished | | extracted channels, CLK at 20 MHz |
-| capture_80 (capture80.gain), stretch | at least 0.8 | 0.990 | not finished at the other corners | extracted channel 0 |
-| amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | 86.9 deg | 82.9 deg (ss_cold) | schematic amplifier with extracted line loads |
-| buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | 73.0 deg | 71.3 deg (ff_hot) | schematic |
-| bias_startup (bias_startup.start_us) | at most 2 us | 0.060 us | 0.089 us (ss_hot) | schematic |
-| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | 1.51 mV | 1.91 mV (fs) | extracted channel, `signoff sim` at each corner before the CI run |
-| buffer_sweep_nonlinearity (buffer_sweep.inl_pct), own row | at most 0.1 % | 0.0025 % | 0.0089 % (ss_hot) | schematic, `signoff sim` at each corner before the CI run |
-| buffer_sweep_loop_gain (buffer_sweep.loop_gain_db), own row | at least 42 dB | 71.7 dB | 60.0 dB (ss_hot) | schematic, `signoff sim` at each corner before the CI run |
-| overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | 0.288 mV (ff_hot) | extracted channel 0, `signoff sim` after the CI run, frames run together |
-| overload_high_shift (overload.high_shift_mv), own row | at most 1 mV, ff_hot | | 0.439 mV (ff_hot) | extracted channel 0, `signoff sim` after the CI run, frames run together |
+| readout_power (power.readout_mw) | at most 1.6 mW | no figure: time-out in the CI run | | extracted channels |
+| powerdown_current (power.pd_ua) | at most 1 uA | no figure: time-out in the CI run | | extracted channels, CLK at 20 MHz |
+| capture_80 (capture80.gain), stretch | at least 0.8 | 0.988 | 0.817 (ss_cold) | extracted channel 0 |
+| amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | | 82.9 deg (ss_cold) | schematic amplifier with extracted line loads |
+| buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | | 71.3 deg (ff_hot) | schematic |
+| bias_startup (bias_startup.start_us) | at most 2 us | | 0.089 us (ss_hot) | schematic |
+| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | 1.51 mV | 1.91 mV (fs) | extracted channel |
+| buffer_sweep_nonlinearity (buffer_sweep.inl_pct), own row | at most 0.1 % | | 0.0089 % (ss_hot) | schematic |
+| buffer_sweep_loop_gain (buffer_sweep.loop_gain_db), own row | at least 42 dB | | 60.0 dB (ss_hot) | schematic |
+| overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | 0.287 mV (ff_hot) | extracted channel 0 |
+| overload_high_shift (overload.high_shift_mv), own row | at most 1 mV, ff_hot | | 0.436 mV (ff_hot) | extracted channel 0 |
 | replay_odd_even (channel_replay.odd_even_mv), drawn channel | within 1 mV | 0.044 mV | -0.191 mV (ff_hot) | extracted channel |
-| replay_error (channel_replay.error_mv), drawn channel | within 25 mV | -14.7 mV | -20.9 mV (ff_hot) | extracted channel |
+| replay_error (channel_replay.error_mv), drawn channel | within 25 mV | | -19.6 mV (ff_hot) | extracted channel |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | |
 
-The burst replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.246 mV rms on the even cells and 0.280 mV on the odd ones at tt, channel gains of 0.987 to 0.991 on the extracted channels (0.976 on the schematic before the channel was drawn), and an aperture delay of 0.18 ns common to the recorder. Channel 0, which has the shortest settling before its sample (DR-11), is compared with channels 1 to 3 below.
+The burst replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.244 mV rms on the even cells and 0.275 mV on the odd ones at tt, channel gains of 0.985 to 0.990 on the extracted channels over the corners, and an aperture delay of 0.18 ns common to the recorder at tt. Channel 0, which has the shortest settling before its sample (DR-11), is compared with channels 1 to 3 below (CI run).
 
 | Corner | Channel 0 (mV rms) | Channels 1 to 3 (mV rms) | Aperture delay (ns) |
 |---|---|---|---|
-| tt | 0.218 | 0.236 to 0.296 | 0.18 |
-| ss_cold | 0.581 | 0.491 to 0.554 | -0.80 |
-| ss_hot | 0.446 | 0.336 to 0.379 | -0.86 |
-| ff_hot | 0.207 | 0.258 to 0.325 | 0.26 |
-| fs | 0.226 | 0.230 to 0.262 | 0.08 |
+| tt | 0.217 | 0.235 to 0.293 | 0.18 |
+| ss_cold | 0.547 | 0.495 to 0.559 | -0.80 |
+| ss_hot | 0.441 | 0.339 to 0.369 | -0.86 |
+| ff_hot | 0.203 | 0.255 to 0.321 | 0.26 |
+| fs | 0.224 | 0.229 to 0.260 | 0.08 |
 
-"Not finished" in the table above marks a row whose runs had not ended in the CI run when these figures were copied. The pedestal figures are the worst of the eight mismatch samples at tt. The noise estimate is the root sum of kT/C of a 200 fF cell, the summing node's integrated noise with the reset closed, and the replay path's noise at OUT raised by the readout noise gain, which the bench takes from the summing-node capacitance that it measures.
+The pedestal figures are the worst of the eight mismatch samples at tt. The noise estimate is the root sum of kT/C of a 200 fF cell, the summing node's integrated noise with the reset closed, and the replay path's noise at OUT raised by the readout noise gain, which the bench takes from the summing-node capacitance that it measures. Where the table gives no figure at tt, the report of the CI run gave only the worst corner and the range.
 
 ### 2.1 Drawn channel
 
@@ -76,16 +76,18 @@ Each block's shortest benches were run once outside CI at four crossed corners b
 
 ### 2.3 Simulation cost
 
-The frame benches run on ngspice's Sparse solver without device bypass, with a 100 ns maximum step, 2 ns edges on the readout clock and a pivot threshold of 1e-6. The design failure notes "Frame solver and its accuracy" and "Frame bench run time" give the comparisons and counters behind that choice. The CPU time of each frame run in the CI run is listed below, from ngspice's own counters, while eight runs shared the eight cores. For part of that time two more runs of the crossed corners shared the machine.
+The frame benches run on ngspice's Sparse solver without device bypass, with a 100 ns maximum step, 2 ns edges on the readout clock and a pivot threshold of 1e-6. The design failure notes "Frame solver and its accuracy" and "Frame bench run time" give the comparisons and counters behind that choice. The CPU time of each frame run in the CI run on commit 59b2d46 is listed below, from ngspice's own counters, while eight runs shared the eight cores (the overload and droop benches run their frames side by side, so at times more).
 
-| Bench | Circuit | CPU at tt, extracted channel | Schematic, earlier CI run |
-|---|---|---|---|
-| burst | whole recorder, 139 us | 89.9 min (82.5 to 89.1 at the other corners) | 47.2 min |
-| wake | whole recorder, 6 us | 15.4 min | 6.1 min |
-| linearity | one channel, 139 us | 12.6 min (12.2 to 15.0 at the other corners) | 12.4 min |
-| pedestal | one channel, 139 us | 14.0 to 18.6 min a sample | 9.0 to 11.7 min |
+| Bench | Circuit | CPU in the CI run, extracted channel |
+|---|---|---|
+| burst | whole recorder, 139 us | 105.0 min at tt, 100.0 to 103.9 at the other corners |
+| wake | whole recorder, 6 us | 15.9 min at tt, 16.9 to 19.1 at the other corners |
+| power | whole recorder, 19 us | stopped at its 30-minute time-out |
+| linearity | one channel, 139 us | 18.5 min at tt, 17.1 to 17.8 at the other corners |
+| capture80 | one channel, 139 us | 21.9 min at tt, 19.6 to 21.4 at the other corners |
+| pedestal | one channel, 139 us | 17.8 to 19.6 min a sample |
 
-The drawn channel carries 2,603 extracted capacitors, and the burst's cost nearly doubled with them. The plan's budget of 40 minutes of one core for the burst and 8 minutes for a one-channel frame is missed by about a factor of two. The CI run on commit 8a1e5ec started at 04:25 UTC, and its recorder run was still going 95 minutes later, against the plan's limit of 90 minutes and the specification's aim of 30, so its whole time is not known. The overload bench then ran its three frames one after another. It now runs them at the same time, each in its own single-threaded ngspice, as does the droop bench with its two, and the burst's time-out is 130 minutes. These two changes came after the CI run, and only the overload bench was run with them (`signoff sim` at ff_hot, its three frames together in about 20 minutes of wall time beside the CI run).
+That CI run took 142 minutes (8,520 s) and failed on the power bench's time-out. The plan's budget of 40 minutes of one core for the burst, 8 for a one-channel frame and 90 for the whole sign-off run is missed by a factor of two or more, and CI must finish within 120 minutes; the miss is listed in `signoff/pending`. The same frames took about a third less CPU on this kind of machine in the previous session's CI run (linearity 12.6 minutes at tt), so the machine's speed varies. Three changes followed that run and were checked with `signoff sim` at tt only: frames end just after their last read (2 % fewer iterations), the wake bench steps at most 10 ns instead of 2 ns (a quarter fewer iterations), and `make test` runs pytest and the drawn channel's sign-off run beside the recorder's. The frame benches' time-outs are now 40 minutes and the power bench's 60. The whole CI was not run again after them.
 
 Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
