@@ -66,7 +66,7 @@ The pedestal figures are the worst of the eight mismatch samples at tt. The nois
 
 ### 2.1 Drawn channel
 
-The channel is drawn by `layout/sca_channel.py` with gdstk alone, 816 um by 51.2 um. In the CI run the drawn channel had no DRC error in the kit's KLayout deck or in Magic's rules, matched its schematic in netgen (535 devices and 269 nets), and carried 3,318 fF of extracted wiring. The summing node (REFL) carries 237 fF of wiring, most of it to the ground shields that keep the plate line and the idle top plates off it, so a stored 1.2 V replays 14.7 mV low at tt (11.1 mV on the schematic). The noise bench measures the summing node's whole capacitance in its deck, 363 fF at tt, and takes the readout noise gain from it. The floorplan, matching and extracted wiring are in `doc/layout.rst`, and the plot below is made by `layout/plot.py`.
+The channel is drawn by `layout/sca_channel.py` with gdstk alone, 816 um by 51.2 um. In the CI run the drawn channel had no DRC error in the kit's KLayout deck or in Magic's rules, matched its schematic in netgen (535 devices and 269 nets), and carried 3,315 fF of extracted wiring. The summing node (REFL) carries 238 fF of wiring, most of it to the ground shields that keep the plate line and the idle top plates off it, so a stored 1.2 V replays 9.3 to 19.6 mV low over tt, ss_cold and ff_hot (11.1 mV at tt on the schematic). The noise bench measures the summing node's whole capacitance in its deck, 363 fF at tt, and takes the readout noise gain from it. The floorplan, matching and extracted wiring are in `doc/layout.rst`, and the plot below is made by `layout/plot.py`.
 
 ![sca_channel layout](doc/sca_channel_layout.png)
 
