@@ -9,10 +9,6 @@ gigue-echo burst: four 2 MHz bursts captured at 40 MS/s, replayed at 1 MS/s
 .param t_wake=0.213u t_trig=3.013u t_read=5.513u
 .param vtest_level=0.9 test_mode=0
 
-* 128th strobe at t_read + 128.987 us, ADC read 20 ns later; the run ends
-* just after it, so that no frame simulates the idle time beyond its last read
-.csparam t_stop={t_read + 129.1u}
-
 .include frame.inc
 
 .include bursts.inc
@@ -21,7 +17,7 @@ gigue-echo burst: four 2 MHz bursts captured at 40 MS/s, replayed at 1 MS/s
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(xrec.cap) v(valid) v(out) v(vs0) v(vs1) v(vs2) v(vs3)
-tran 1n $&t_stop 0 100n
+tran 1n $&t_last_read 0 100n
 rusage all
 let cap = v(xrec.cap)
 wrdata burst.txt v(clk) cap v(valid) v(out) v(vs0) v(vs1) v(vs2) v(vs3)

@@ -9,10 +9,6 @@ gigue-echo capture at 80 MS/s: a 2 MHz burst on a 40 MHz clock, one channel
 .param t_wake=0.219u t_trig=3.019u t_read=5.513u
 .param vtest_level=0.9 test_mode=0
 
-* 128th strobe at t_read + 128.987 us, ADC read 20 ns later; the run ends
-* just after it, so that no frame simulates the idle time beyond its last read
-.csparam t_stop={t_read + 129.1u}
-
 .include channel_frame.inc
 
 VS0 vs0 0 sin(0.9 0.3 2meg 0 0 0)
@@ -22,7 +18,7 @@ RS0 vs0 vin0 50
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(cap) v(valid) v(out) v(vs0)
-tran 1n $&t_stop 0 100n
+tran 1n $&t_last_read 0 100n
 rusage all
 wrdata capture80.txt v(clk) v(cap) v(valid) v(out) v(vs0)
 .endc

@@ -35,6 +35,10 @@ VCKF  ckf 0   pulse(0 {vddd} 0 0.5n 0.5n {period_fast/2-0.5n} {period_fast} {n_f
 VCKS  cks ckf pulse(0 {vddd} {n_fast*period_fast} 2n 2n {period_slow/2-2n} {period_slow})
 RCK   cks clk 50
 
+* The 128th and last strobe of a frame comes at t_read + 128.987 us and the
+* ADC reads 20 ns later. A frame that reads every sample ends just after it.
+.csparam t_last_read={t_read + 129.1u}
+
 * Sparse, not KLU: KLU needs several times the Newton iterations here and
 * lets held storage nodes drift. Device bypass stays off, because it moved
 * the replayed samples by up to 0.87 mV. The low pivot threshold lets the

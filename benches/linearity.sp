@@ -5,10 +5,6 @@ gigue-echo linearity: a 0.6 to 1.2 V ramp captured at 40 MS/s and replayed, one 
 .param t_wake=0.213u t_trig=3.013u t_read=5.513u
 .param vtest_level=0.9 test_mode=0
 
-* 128th strobe at t_read + 128.987 us, ADC read 20 ns later; the run ends
-* just after it, so that no frame simulates the idle time beyond its last read
-.csparam t_stop={t_read + 129.1u}
-
 .include channel_frame.inc
 
 * ---------------------------------------------------------------------------
@@ -25,7 +21,7 @@ RS0 vs0 vin0 50
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(cap) v(valid) v(out) v(vs0)
-tran 1n $&t_stop 0 100n
+tran 1n $&t_last_read 0 100n
 rusage all
 wrdata linearity.txt v(clk) v(cap) v(valid) v(out) v(vs0)
 .endc

@@ -12,10 +12,6 @@ gigue-echo overload: channel 0's input driven out of range for 100 ns mid-captur
 .param period_fast=50n n_fast=100 period_slow=250n
 .param t_wake=0.213u t_trig=3.013u t_read=5.513u
 .param vtest_level=0.9 test_mode=0
-
-* 128th strobe at t_read + 128.987 us, ADC read 20 ns later; the run ends
-* just after it, so that no frame simulates the idle time beyond its last read
-.csparam t_stop={t_read + 129.1u}
 .param overload_level=0.9
 .param t_overload=3.6125u
 
@@ -39,7 +35,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vs0) v(clk) v(cap) v(valid) v(out) v(xch0.pl)
-tran 1n $&t_stop 0 100n
+tran 1n $&t_last_read 0 100n
 rusage all
 wrdata overload.txt v(vs0) v(clk) v(cap) v(valid) v(out) v(xch0.pl)
 .endc

@@ -5,10 +5,6 @@ gigue-echo pedestals: VTEST captured through the test switch into every cell of 
 .param t_wake=0.213u t_trig=3.013u t_read=5.513u
 .param vtest_level=0.9 test_mode=1
 
-* 128th strobe at t_read + 128.987 us, ADC read 20 ns later; the run ends
-* just after it, so that no frame simulates the idle time beyond its last read
-.csparam t_stop={t_read + 129.1u}
-
 .include channel_frame.inc
 
 * the burst stays on, so a leaky input switch shows as a pedestal
@@ -19,7 +15,7 @@ RS0 vs0 vin0 50
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(valid) v(out) v(vtest)
-tran 1n $&t_stop 0 100n
+tran 1n $&t_last_read 0 100n
 rusage all
 wrdata pedestal.txt v(clk) v(valid) v(out) v(vtest)
 .endc

@@ -22,8 +22,9 @@ set wr_singlescale
 save v(pd) v(out) v(xrec.trk)
 * A 10 ns maximum step: the clock's edges every 25 ns set the steps, and the
 * settling time is read at the first time point in the band, so within one
-* step of its true value and never early. Against a 2 ns maximum step it read
-* 1.6826 us for 1.6730 us at tt, with a quarter fewer Newton iterations.
+* step of its true value and never early. At tt on the extracted channel it
+* read 1.6826 us (signoff sim) against 1.6730 us with a 2 ns maximum step (CI
+* run on commit 59b2d46), with a quarter fewer Newton iterations.
 tran 1n 6u 0 10n
 rusage all
 wrdata wake.txt v(pd) v(out)

@@ -246,7 +246,7 @@ The findings below were each fixed or given a run.
        wiring of RST and S3B coupled unequally into REFL and the drift was
        15 to 27 mV; the gate lines now run below REFL's track with their
        couplings trimmed to 0.74 and 0.73 fF, and the extracted channel
-       drifts by 1.45 to 1.91 mV.
+       drifts by 1.49 to 1.95 mV (signoff sim at each corner).
      - amp_gap bench at every corner on the extracted channel; the notes
        "Reset switch pfet charge in the readout gap" and "Readout-gap drift
        on the drawn channel".

@@ -141,16 +141,22 @@ def licon_rows(w):
     return [snap(y0 + k * 0.34) for k in range(count)]
 
 
+def columns(l, nf, split):
+    """Finger spacing, gate positions, diffusion length and source/drain column positions of a device."""
+    inner = 0.35 if split else 0.29
+    gate_x = [snap(END + i * (l + inner)) for i in range(nf)]
+    length = snap(2 * END + nf * l + (nf - 1) * inner)
+    col_x = [0.145] + [snap(gate_x[i] + l + inner / 2) for i in range(nf - 1)] + [snap(length - 0.145)]
+    return inner, gate_x, length, col_x
+
+
 def mos(kind, w, l, nf, cols, gates, rail, lvt=False, dummies=False, stack=False, shield=None):
     """One device in its own frame: rail side at y = 0, channel side up.
     Returns its diffusion length and the terminals that need a channel stub.
     A stack is two fingers in series, gated from either end, whose shared
     diffusion has no contact."""
     split = len(set(gates)) > 1 and not stack
-    inner = 0.35 if split else 0.29
-    gate_x = [snap(END + i * (l + inner)) for i in range(nf)]
-    length = snap(2 * END + nf * l + (nf - 1) * inner)
-    col_x = [0.145] + [snap(gate_x[i] + l + inner / 2) for i in range(nf - 1)] + [snap(length - 0.145)]
+    inner, gate_x, length, col_x = columns(l, nf, split)
     assert len(cols) == nf + 1 and len(gates) in (1, nf)
     terminals = []
 
@@ -257,8 +263,7 @@ class Block:
     def _add(self, row, w, l, nf, cols, gates, lvt, dummies=False, stack=False, shield=None):
         gates = gates if isinstance(gates, list) else [gates]
         split = len(set(gates)) > 1 and not stack
-        inner = 0.35 if split else 0.29
-        length = snap(2 * END + nf * l + (nf - 1) * inner)
+        length = columns(l, nf, split)[2]
         x = snap(self.cursor + (0.3 if split else PAD))
         self.devices.append(dict(row=row, x=x, w=w, l=l, nf=nf, cols=cols,
                                  gates=gates, lvt=lvt, well=self.well, length=length,
@@ -427,6 +432,12 @@ class Block:
             cv.rect("licon", x, y, x + 0.17, y + 0.17)
             if k % 2 == 0:
                 cv.rect("mcon", x, y, x + 0.17, y + 0.17)
+
+    def column_x(self, gate, index):
+        """x of a source or drain column of the device gated by gate, in block coordinates."""
+        d = next(d for d in self.devices if d["gates"] == [gate])
+        split = len(set(d["gates"])) > 1 and not d["stack"]
+        return snap(d["x"] + columns(d["l"], d["nf"], split)[3][index])
 
     def device_x(self, gate, row):
         d = next(d for d in self.devices if d["row"] == row and gate in d["gates"] and d["nf"] > 2)
@@ -841,9 +852,9 @@ def channel():
     right.extend_to = {"REFL": [-0.2], "PL": [-(x_right - x_pl)], "PD": [-(x_right - x_pd_r)],
                        "CLR": [-(x_right - x_clr_r)], "PDB": [-(x_right - x_pdb_r)],
                        "VG": [x_vg - x_right],
-                       # S3B reaches over one more REFL stub than RST does: this trims the
-                       # dummy's wiring coupling into REFL to the switch's (0.73 and 0.74 fF)
-                       "S3B": [next(d["x"] for d in right.devices if d["gates"] == ["S2"]) + 1.0]}
+                       # S3B reaches over S2's right-hand REFL stub, one more than RST crosses:
+                       # this trims the dummy's wiring coupling into REFL to the switch's
+                       "S3B": [right.column_x("S2", -1)]}
     right.draw(x_right, y_right, 1,
                label_tracks=("VIN", "VTEST", "VREF", "AOUT", "IBIAS", "TRK", "TST", "RST", "RDO"))
     x_refl = snap(x_end + 0.3)

@@ -66,7 +66,12 @@ stacks moved between it and the other drops.
 
 After the fix, signoff sim of amp_gap on the extracted channel gave 1.51 mV
 at tt, 1.54 mV at ss_cold, 1.45 mV at ss_hot, 1.48 mV at ff_hot and 1.91 mV
-at fs, all positive and within the 5 mV limit.
+at fs, all positive and within the 5 mV limit, and the CI run on commit
+59b2d46 gave the same. S3B's track was first extended by a fixed 1.0 um past
+S2's left edge; it now ends at S2's right-hand REFL column itself, 25 nm
+further right, which left the couplings at 0.74 fF (RST) and 0.73 fF (S3B)
+and gave 1.55, 1.57, 1.49, 1.53 and 1.95 mV at the same corners (signoff
+sim, extracted channel; the whole CI was not run on that version).
 
 The trim holds the two couplings within 0.01 fF, about 1 mV of drift, so a
 change to the switch block that moves either gate line must extract the

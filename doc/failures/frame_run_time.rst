@@ -192,8 +192,12 @@ for a one-channel frame stay missed on the extracted channel.
 Changes after the CI run on commit 59b2d46
 ------------------------------------------
 
-That CI run (section 2.3 of the README) took longer than the 120 minutes in
-which CI must finish on this machine, so three changes followed, each checked
+That CI run (section 2.3 of the README) took 142 minutes, longer than the
+120 in which CI must finish, and failed: the power bench (whole recorder,
+19 us) was still running when its 30-minute time-out stopped it, because the
+eight cores were shared by eight runs and, at the end, the overload bench's
+three frames and two checks of this note. Its time-out is now 60 minutes and
+the frame benches' 40. Three changes followed, each checked
 with `signoff sim` at tt on the extracted channel while the end of that CI run
 still shared the machine:
 

@@ -43,7 +43,7 @@ The channel (sca_channel) is drawn, and every bench that includes it simulates i
 | amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | | 82.9 deg (ss_cold) | schematic amplifier with extracted line loads |
 | buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | | 71.3 deg (ff_hot) | schematic |
 | bias_startup (bias_startup.start_us) | at most 2 us | | 0.089 us (ss_hot) | schematic |
-| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | 1.51 mV | 1.91 mV (fs) | extracted channel |
+| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | 1.55 mV | 1.95 mV (fs) | extracted channel, `signoff sim` at each corner on the final layout (CI run: 1.51 and 1.91 mV before S3B's track end was set by its REFL stub) |
 | buffer_sweep_nonlinearity (buffer_sweep.inl_pct), own row | at most 0.1 % | | 0.0089 % (ss_hot) | schematic |
 | buffer_sweep_loop_gain (buffer_sweep.loop_gain_db), own row | at least 42 dB | | 60.0 dB (ss_hot) | schematic |
 | overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | 0.287 mV (ff_hot) | extracted channel 0 |
