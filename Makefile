@@ -8,6 +8,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOGIC   := build/logic/sca_seq_cosim.so
 GDS     := build/gds/sca_channel.gds
+FRAMES  := build/frames/sca_channel.spice
 
 .PHONY: all setup logic layout tables burst sim crossed pytest signoff test clean
 
@@ -40,6 +41,13 @@ layout: $(GDS)
 $(GDS): layout/sca_channel.py | $(SETUP)
 	$(PYTHON) layout/sca_channel.py $@
 
+# The recorder's benches simulate a reduced copy of the drawn channel's
+# extraction, whose couplings into held and high-impedance nets are kept.
+$(FRAMES): $(GDS) layout/reduce_extraction.py
+	signoff extract $(DRAWN) sca_channel
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/reduce_extraction.py build/extracted/sca_channel.spice $@
+
 tables:
 	$(PYTHON) tables/gmid.py
 
@@ -47,16 +55,16 @@ tables:
 # Benches
 # ---------------------------------------------------------------------------
 
-burst: $(LOGIC) $(GDS)
+burst: $(LOGIC) $(GDS) $(FRAMES)
 	signoff sim $(CONFIG) burst --corner $(CORNER)
 
-sim: $(LOGIC) $(GDS)
+sim: $(LOGIC) $(GDS) $(FRAMES)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Outside CI: each block's short benches at the crossed corners, JOBS runs at a
 # time (two unless given), results and misses written to doc/crossed_corners.rst.
 JOBS ?= 2
-crossed: $(LOGIC) $(GDS)
+crossed: $(LOGIC) $(GDS) $(FRAMES)
 	$(PYTHON) corners/crossed.py --parallel $(JOBS)
 
 # ---------------------------------------------------------------------------
@@ -66,14 +74,14 @@ crossed: $(LOGIC) $(GDS)
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(LOGIC) $(GDS)
+signoff: $(LOGIC) $(GDS) $(FRAMES)
 	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
 # The recorder's sign-off run is by far the longest, so it starts first, and
 # pytest and the drawn channel's run share the cores with its first minutes.
 # Its report follows theirs, and the target fails if any of the three does.
-test: $(LOGIC) $(GDS)
+test: $(LOGIC) $(GDS) $(FRAMES)
 	signoff run $(CONFIG) > build/recorder_signoff.log 2>&1 & recorder=$$!; \
 	$(PYTHON) -m pytest -q tests; tests=$$?; \
 	signoff run $(DRAWN); drawn=$$?; \

@@ -135,8 +135,19 @@ checks on the drawn channel, and extraction is capacitance only.
      - SIGNOFF PASS (lef, rebuilt and goals not applicable). The planted
        layout fault, which ties cell 31's top plate to the plate line, fails
        lvs as it must
+   * - ``make build/frames/sca_channel.spice``
+     - the reduced netlist that the recorder's benches simulate, written by
+       layout/reduce_extraction.py from the extraction above: 454
+       transistors, 1,466 couplings and 269 capacitors to VSS
 
 Antenna and density rules were not run, and the layout has no LEF.
+
+The recorder's configuration simulates the reduced netlist, in which the
+fingers of a device are one instance, couplings to VDDA and couplings below
+1 fF between two driven nets are moved to VSS, and every coupling into a held
+or high-impedance net is kept. The note "Frame bench run time" gives its cost
+and its error against Magic's extraction. The drawn channel's configuration
+and the figures of section 5 use Magic's extraction itself.
 
 5 Extracted wiring
 ------------------

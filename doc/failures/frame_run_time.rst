@@ -214,3 +214,126 @@ still shared the machine:
   the drawn channel's sign-off run beside it, instead of before it.
 
 The whole CI run was not repeated after these changes.
+
+Time points of the readout
+--------------------------
+
+Copies of the linearity deck at tt, cut at 20 us, were run in one ngspice
+thread each, four to six at a time. In the readout both the one-channel frame
+and the whole recorder take about 168 time points a simulated microsecond,
+about 20 for each edge of the 4 MHz clock, and the 2 MHz input sines of the
+burst cost nothing: the burst cut at 9.5 us took 6,289 time points with them
+and 6,324 with the inputs held at 0.9 V. After each edge the step restarts
+near 0.01 to 0.15 ns and doubles back up, and an edge on which the sequencer
+moves an output restarts lower still. None of the changes below moved the
+count by more than 3 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy (Magic's extraction, cut at 20 us)
+     - Iterations
+     - Time points
+     - Rejected
+   * - as in CI (2 ns readout clock edges)
+     - 27,889
+     - 8,089
+     - 930
+   * - readout clock edges of 10, 20 and 40 ns
+     - 28,015 / 27,632 / 27,650
+     - 8,119 / 8,012 / 8,062
+     - 971 / 967 / 1,008
+   * - minbreak of 0.3 and 1 ns
+     - 27,889 (both)
+     - 8,089 (both)
+     - 930 (both)
+   * - logic bridge edges of 300 ps and 1 ns
+     - 28,454 / 28,593
+     - 8,215 / 8,228
+     - 952 / 954
+   * - abstol 1e-10
+     - 27,147
+     - 8,088
+     - 922
+   * - itl4 30
+     - 27,889
+     - 8,089
+     - 930
+
+The rejected points are truncation-error rejections (a larger itl4 changed
+nothing), and abstol, the only change that saved iterations, loosens the
+current tolerance that the leakage of held nodes relies on. None was kept.
+
+Reduced netlist of the drawn channel
+------------------------------------
+
+Since the time points are set by the clock, the cost of each iteration was
+taken down instead. Magic's extraction draws each finger of a device as its
+own transistor, each with three body nodes of its own in the kit's model,
+and gives 2,334 coupling capacitors a channel. `layout/reduce_extraction.py`
+writes the netlist that the recorder's benches now simulate: the fingers of
+each device become one instance with nf, as in the schematic (508 to 454
+transistors); a coupling to VDDA goes to VSS, since both are ideal supplies
+in every bench; a coupling below 1 fF between two nets that a gate always
+drives goes to VSS at both ends; and each net's capacitance to VSS is summed
+into one capacitor. Every coupling into a held or high-impedance net (top
+plates, select latches, summing node, plate line, the clamps' and the
+amplifier's inner nodes, the bias line, the inputs) and every driven pair of
+1 fF or more (the phase pairs, an inverter's input against its output) is
+kept as drawn, 1,466 of them. Of Magic's 3,315 fF, the 597 fF between VDDA
+and VSS are left out, and a coupling moved to VSS counts at both of its ends,
+so the reduced netlist sums to 2,820 fF. The drawn channel's own
+configuration still simulates Magic's extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy at tt, one ngspice thread
+     - Iterations
+     - Analysis (s)
+     - Load / factor / solve (s)
+   * - burst cut at 9.5 us, Magic's extraction
+     - 22,627
+     - 1,080
+     - 526 / 325 / 162
+   * - the same, reduced netlist
+     - 22,833
+     - 726
+     - 371 / 206 / 101
+   * - linearity, whole frame, Magic's extraction
+     - 98,556
+     - 853
+     - 551 / 154 / 62
+   * - the same, reduced netlist
+     - 99,006
+     - 624
+     - 427 / 92 / 39
+
+The paired runs shared the machine with two to five others, so the seconds
+compare within a pair. The reduction takes about a quarter to a third off
+each run. Its error was judged on the figures that the extraction is for. The
+readout-gap drift at tt was 1.551 mV on Magic's extraction and 1.535 mV on the
+reduced netlist. A first rule that moved every coupling between two driven
+nets to VSS gave 1.415 mV, because it dropped the 18 fF between the reset
+switch's gate line and its dummy's, which shapes both edges, so the large
+driven pairs are kept. On the whole linearity frame at tt, OUT at the 32
+replayed samples of channel 0 moved by 0.25 mV at most and the nonlinearity
+read 0.087 % against 0.076 %, within a tenth of the nonlinearity row
+(0.6 mV). On the whole pedestal frame at tt without mismatch (this rule, with
+the finger areas of the first version below), the 32 pedestals moved by
+0.23 mV at most, and the spread read 0.167 against 0.181 mV and the odd/even
+difference 0.120 against 0.209 mV.
+
+Each part of the reduction was also run alone on the pedestal frame (TEST
+level 0.9 V, no mismatch, cut after the first two reads of channel 0). The
+merged fingers alone moved cell 0 by 0.004 mV and cell 1 by 0.26 mV, the
+couplings to VDDA alone by 0.05 and 0.10 mV, and the grounded driven
+couplings alone by 0.24 and 0.00 mV. Merging fingers changes nothing in the
+circuit, so differences of a quarter of a millivolt are the solver's own
+spread at reltol 1e-3 when the netlist is written another way, and they lie
+below a tenth of every row that these frames judge but the stretch odd/even
+row and the project's overload rows (1 mV each), whose figures are
+differences between cells or between frames on one netlist. A first version
+summed the fingers' drain and source areas without regard to which way each
+finger was drawn; it now adds each finger's areas to the net that they lie
+on.

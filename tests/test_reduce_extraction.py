@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# test_reduce_extraction.py    reduced netlist of the drawn channel
+# ---------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CASE = ROOT / "tests" / "cases" / "extraction_small.spice"
+sys.path.insert(0, str(ROOT / "layout"))
+
+import reduce_extraction  # noqa: E402
+
+
+def reduced():
+    lines, _, _ = reduce_extraction.reduce(CASE.read_text().splitlines(keepends=True))
+    return [line.split() for line in lines]
+
+
+def capacitors(lines):
+    return {tuple(words[1:3]): float(words[3]) for words in lines if words and words[0][0] == "C"}
+
+
+def test_fingers_become_one_device():
+    devices = [words for words in reduced() if words and words[0][0] == "X" and "nfet" in " ".join(words)]
+    pulldown = [words for words in devices if words[2] == "RST"]
+    assert len(pulldown) == 1
+    params = dict(word.split("=") for word in pulldown[0][6:])
+    assert params["nf"] == "2"
+    assert float(params["w"]) == pytest.approx(2.0)
+    assert params["ad"] == "0.29"                               # the s3b side of both fingers
+    assert params["as"] == "0.58"
+    assert float(params["ps"]) == pytest.approx(5.16)
+
+
+def test_couplings_by_kind():
+    caps = capacitors(reduced())
+    assert caps[("RST", "s3b")] == pytest.approx(1.8e-14)     # large, between driven nets: kept
+    assert caps[("REFL", "RST")] == pytest.approx(7.4e-16)    # into the summing node: kept
+    assert ("RST", "xc0_en") not in caps                      # small, between driven nets: to VSS
+    assert caps[("s3b", "VSS")] == pytest.approx(3.3e-15 + 5.9e-16)
+    assert caps[("xc0_en", "VSS")] == pytest.approx(1.0e-15 + 2.0e-16)
+    assert caps[("RST", "VSS")] == pytest.approx(2.0e-16)
+    assert not any("VDDA" in pair for pair in caps)
+
+
+def test_capacitance_kept_but_between_supplies():
+    before = capacitors([line.split() for line in CASE.read_text().splitlines()])
+    after = capacitors(reduced())
+    assert sum(after.values()) == pytest.approx(sum(before.values()) - 4.0e-14)
+
+
+def test_no_subcircuit_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text("* nothing here\nC0 a b 1f\n")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "layout" / "reduce_extraction.py"), str(broken), str(tmp_path / "out.spice")],
+        capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no .subckt" in result.stderr
+
+
+def test_unreadable_value_fails():
+    with pytest.raises(ValueError):
+        reduce_extraction.reduce([".subckt a x y\n", "C0 x y lots\n", ".ends a\n"])
