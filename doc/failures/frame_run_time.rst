@@ -337,3 +337,11 @@ differences between cells or between frames on one netlist. A first version
 summed the fingers' drain and source areas without regard to which way each
 finger was drawn; it now adds each finger's areas to the net that they lie
 on.
+
+The CI run on commit 7f87afa, the first with the reduced netlist, took 111
+minutes and passed. The burst took 84 to 88 minutes of CPU a corner (100 to
+105 in the run on commit 59b2d46), the one-channel frames 13 to 17 minutes
+(17 to 22) and the wake bench 9 to 10 minutes (16 to 19, before its 10 ns
+step). Eight runs on eight cores slow each other: a linearity frame that took
+624 s beside two other runs took 910 to 1,030 s in CI. The plan's budgets stay
+missed.

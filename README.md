@@ -25,42 +25,44 @@ Each cell switch sits on the reference side of its capacitor. During capture the
 
 ## 2 Results
 
-The channel (sca_channel) is drawn, and every bench that includes it simulates its extracted layout (capacitance only). The bias cell, the multiplexer, the buffer and the sequencer's input and output gates are simulated from their schematics with estimated wire loads. No figure comes from a model. The figures were made by `.ci/run` on a clean clone of commit 59b2d46 with an empty HOME (the CI run). It took 142 minutes and failed: the drawn channel's configuration ended SIGNOFF PASS, but in the recorder's the power bench was stopped at its 30-minute time-out, so readout_power and powerdown_current got no figure, and the recorder's run ended SIGNOFF FAIL (section 2.3). Every other row with a bench was met. The table gives each row's figure at the typical corner (tt, 1.8 V, 27 C) and its worst figure over the corners at which the row is judged.
+The channel (sca_channel) is drawn. The recorder's benches simulate a reduced copy of its extracted layout (capacitance only), written by `layout/reduce_extraction.py`: the fingers of each device are one instance, couplings to VDDA and couplings below 1 fF between two nets that a gate drives are moved to VSS, and every coupling into a held or high-impedance net is kept as drawn. The drawn channel's own configuration simulates Magic's extraction as it is. The bias cell, the multiplexer, the buffer and the sequencer's input and output gates are simulated from their schematics with estimated wire loads. No figure comes from a model. The figures were made by `.ci/run` on a clean clone of commit 7f87afa with an empty HOME (the CI run), which took 111 minutes and passed: the drawn channel's configuration ended SIGNOFF PASS and the recorder's SIGNOFF OPEN, every row with a bench met and the open items those of `signoff/pending`. The table gives each row's figure at the typical corner (tt, 1.8 V, 27 C) and its worst figure over the corners at which the row is judged.
 
 | Row | Limit | Figure at tt | Worst figure (corner) | Source |
 |---|---|---|---|---|
-| replay_typical (burst.fit_error_mv) | at most 3.0 mV | 0.260 mV | | extracted channels |
-| replay_corners (burst.fit_error_mv) | at most 6.0 mV | 0.260 mV | 0.526 mV (ss_cold) | extracted channels |
-| nonlinearity (linearity.inl_pct) | at most 1 % | 0.076 % | 0.288 % (ss_cold) | extracted channel 0 |
-| pedestal_spread (pedestal.spread_mv) | at most 4 mV, 8 mismatch samples | 0.192 mV (worst sample) | | extracted channel 0 |
-| odd_even (pedestal.odd_even_mv), stretch | at most 1 mV, 8 mismatch samples | 0.120 mV (worst sample) | | extracted channel 0 |
-| droop (droop.hold_mv) | at most 15 mV, ff_hot | | 2.17 mV (ff_hot) | extracted channel 0 |
-| wake_up (wake.settle_us) | at most 2 us | 1.673 us | 1.677 us (ss_cold) | extracted channels, 2 ns maximum step (now 10 ns, 1.683 us at tt by `signoff sim`) |
-| noise (noise.total_mv) | at most 0.6 mV | 0.516 mV | 0.538 mV (ss_hot) | extracted channel 0, estimate from .noise plus kT/C |
-| readout_power (power.readout_mw) | at most 1.6 mW | no figure: time-out in the CI run | | extracted channels |
-| powerdown_current (power.pd_ua) | at most 1 uA | no figure: time-out in the CI run | | extracted channels, CLK at 20 MHz |
-| capture_80 (capture80.gain), stretch | at least 0.8 | 0.988 | 0.817 (ss_cold) | extracted channel 0 |
-| amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | | 82.9 deg (ss_cold) | schematic amplifier with extracted line loads |
-| buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | | 71.3 deg (ff_hot) | schematic |
-| bias_startup (bias_startup.start_us) | at most 2 us | | 0.089 us (ss_hot) | schematic |
-| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | 1.55 mV | 1.95 mV (fs) | extracted channel, `signoff sim` at each corner on the final layout (CI run: 1.51 and 1.91 mV before S3B's track end was set by its REFL stub) |
-| buffer_sweep_nonlinearity (buffer_sweep.inl_pct), own row | at most 0.1 % | | 0.0089 % (ss_hot) | schematic |
-| buffer_sweep_loop_gain (buffer_sweep.loop_gain_db), own row | at least 42 dB | | 60.0 dB (ss_hot) | schematic |
-| overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | 0.287 mV (ff_hot) | extracted channel 0 |
-| overload_high_shift (overload.high_shift_mv), own row | at most 1 mV, ff_hot | | 0.436 mV (ff_hot) | extracted channel 0 |
-| replay_odd_even (channel_replay.odd_even_mv), drawn channel | within 1 mV | 0.044 mV | -0.191 mV (ff_hot) | extracted channel |
-| replay_error (channel_replay.error_mv), drawn channel | within 25 mV | | -19.6 mV (ff_hot) | extracted channel |
+| replay_typical (burst.fit_error_mv) | at most 3.0 mV | 0.255 mV | | reduced extraction, four channels |
+| replay_corners (burst.fit_error_mv) | at most 6.0 mV | 0.255 mV | 0.549 mV (ss_cold) | reduced extraction, four channels |
+| nonlinearity (linearity.inl_pct) | at most 1 % | 0.087 % | 0.213 % (ss_cold) | reduced extraction, channel 0 |
+| pedestal_spread (pedestal.spread_mv) | at most 4 mV, 8 mismatch samples | 0.204 mV (worst sample) | | reduced extraction, channel 0 |
+| odd_even (pedestal.odd_even_mv), stretch | at most 1 mV, 8 mismatch samples | 0.191 mV (worst sample) | | reduced extraction, channel 0 |
+| droop (droop.hold_mv) | at most 15 mV, ff_hot | | 2.17 mV (ff_hot) | reduced extraction, channel 0 |
+| wake_up (wake.settle_us) | at most 2 us | 1.683 us | 1.684 us (ss_cold) | reduced extraction, four channels |
+| noise (noise.total_mv) | at most 0.6 mV | 0.516 mV | 0.537 mV (ss_hot) | reduced extraction, channel 0, estimate from .noise plus kT/C |
+| readout_power (power.readout_mw) | at most 1.6 mW | 0.663 mW | | reduced extraction, four channels |
+| powerdown_current (power.pd_ua) | at most 1 uA | 0.077 uA | | reduced extraction, four channels, CLK at 20 MHz |
+| capture_80 (capture80.gain), stretch | at least 0.8 | 0.988 | 0.825 (ss_cold) | reduced extraction, channel 0 |
+| amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | 86.9 deg | 82.9 deg (ss_cold) | schematic amplifier with extracted line loads |
+| buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | 73.0 deg | 71.3 deg (ff_hot) | schematic |
+| bias_startup (bias_startup.start_us) | at most 2 us | 0.060 us | 0.089 us (ss_hot) | schematic |
+| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | 1.54 mV | 1.97 mV (fs) | reduced extraction |
+| buffer_sweep_nonlinearity (buffer_sweep.inl_pct), own row | at most 0.1 % | 0.0025 % | 0.0089 % (ss_hot) | schematic |
+| buffer_sweep_loop_gain (buffer_sweep.loop_gain_db), own row | at least 42 dB | 71.7 dB | 60.0 dB (ss_hot) | schematic |
+| overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | 0.287 mV (ff_hot) | reduced extraction, channel 0 |
+| overload_high_shift (overload.high_shift_mv), own row | at most 1 mV, ff_hot | | 0.439 mV (ff_hot) | reduced extraction, channel 0 |
+| replay_odd_even (channel_replay.odd_even_mv), drawn channel | within 1 mV | 0.044 mV | -0.191 mV (ff_hot) | Magic's extraction |
+| replay_error (channel_replay.error_mv), drawn channel | within 25 mV | -13.8 mV | -19.6 mV (ff_hot) | Magic's extraction |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | |
 
-The burst replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.244 mV rms on the even cells and 0.275 mV on the odd ones at tt, channel gains of 0.985 to 0.990 on the extracted channels over the corners, and an aperture delay of 0.18 ns common to the recorder at tt. Channel 0, which has the shortest settling before its sample (DR-11), is compared with channels 1 to 3 below (CI run).
+Against the previous CI run (commit 59b2d46, Magic's extraction in every bench), the reduced netlist moved the nonlinearity at ss_cold from 0.288 to 0.213 % and at tt from 0.076 to 0.087 %, the burst's worst corner from 0.526 to 0.549 mV, and the readout-gap drift at fs from 1.91 to 1.97 mV. The note "Frame bench run time" gives the reduction's error at tt against Magic's extraction.
+
+The burst replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.242 mV rms on the even cells and 0.267 mV on the odd ones at tt, channel gains of 0.985 to 0.990 over the corners, and an aperture delay of 0.17 ns common to the recorder at tt. Channel 0, which has the shortest settling before its sample (DR-11), is compared with channels 1 to 3 below (CI run).
 
 | Corner | Channel 0 (mV rms) | Channels 1 to 3 (mV rms) | Aperture delay (ns) |
 |---|---|---|---|
-| tt | 0.217 | 0.235 to 0.293 | 0.18 |
-| ss_cold | 0.547 | 0.495 to 0.559 | -0.80 |
-| ss_hot | 0.441 | 0.339 to 0.369 | -0.86 |
-| ff_hot | 0.203 | 0.255 to 0.321 | 0.26 |
-| fs | 0.224 | 0.229 to 0.260 | 0.08 |
+| tt | 0.236 | 0.245 to 0.274 | 0.17 |
+| ss_cold | 0.577 | 0.487 to 0.569 | -0.81 |
+| ss_hot | 0.402 | 0.344 to 0.370 | -0.88 |
+| ff_hot | 0.189 | 0.261 to 0.311 | 0.23 |
+| fs | 0.260 | 0.232 to 0.259 | 0.07 |
 
 The pedestal figures are the worst of the eight mismatch samples at tt. The noise estimate is the root sum of kT/C of a 200 fF cell, the summing node's integrated noise with the reset closed, and the replay path's noise at OUT raised by the readout noise gain, which the bench takes from the summing-node capacitance that it measures. Where the table gives no figure at tt, the report of the CI run gave only the worst corner and the range.
 
@@ -72,22 +74,24 @@ The channel is drawn by `layout/sca_channel.py` with gdstk alone, 816 um by 51.2
 
 ### 2.2 Crossed corners
 
-Each block's shortest benches were run once outside CI at four crossed corners by `make crossed`: ss at 0 C and 1.62 V with low resistors and capacitors, ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high resistors and capacitors. The last run, on the final design with the channel's extracted layout (linearity, amp_loop, amp_gap, wake, noise, bias_startup, buffer_loop and buffer_sweep, eight runs at a time, 20 minutes), met every row at every crossed corner, and its figures are in `doc/crossed_corners.rst`, which `corners/crossed.py` generated. The least margins there were the buffer's loop gain at ff_hot_lv (48.2 dB against 42 dB), the noise estimate at ff_hot_lv (0.558 mV against 0.6 mV, a corner at which the noise row is not locked) and the wake-up time at ss_cold_rclow (1.762 us against 2 us). The readout-gap drift was 1.21 to 1.87 mV.
+Each block's shortest benches were run once outside CI at four crossed corners by `make crossed`: ss at 0 C and 1.62 V with low resistors and capacitors, ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high resistors and capacitors. The last run, after the CI run on commit 7f87afa and with the reduced netlist of the drawn channel (linearity, amp_loop, amp_gap, wake, noise, bias_startup, buffer_loop and buffer_sweep, eight runs at a time, 13 minutes), met every row at every crossed corner, and its figures are in `doc/crossed_corners.rst`, which `corners/crossed.py` generated. The least margins there were the buffer's loop gain at ff_hot_lv (48.2 dB against 42 dB), the noise estimate at ff_hot_lv (0.559 mV against 0.6 mV, a corner at which the noise row is not locked) and the wake-up time at ss_cold_rclow (1.764 us against 2 us). The readout-gap drift was 1.19 to 1.91 mV and the nonlinearity 0.100 to 0.126 %.
 
 ### 2.3 Simulation cost
 
-The frame benches run on ngspice's Sparse solver without device bypass, with a 100 ns maximum step, 2 ns edges on the readout clock and a pivot threshold of 1e-6. The design failure notes "Frame solver and its accuracy" and "Frame bench run time" give the comparisons and counters behind that choice. The CPU time of each frame run in the CI run on commit 59b2d46 is listed below, from ngspice's own counters, while eight runs shared the eight cores (the overload and droop benches run their frames side by side, so at times more).
+The frame benches run on ngspice's Sparse solver without device bypass, with a 100 ns maximum step, 2 ns edges on the readout clock and a pivot threshold of 1e-6, and they simulate the reduced netlist of the drawn channel. The design failure notes "Frame solver and its accuracy" and "Frame bench run time" give the comparisons and counters behind these choices. The CPU time of each frame run in the CI run on commit 7f87afa is listed below, from ngspice's own counters, while eight runs shared the eight cores (the overload and droop benches run their frames side by side, so at times more).
 
-| Bench | Circuit | CPU in the CI run, extracted channel |
+| Bench | Circuit | CPU in the CI run |
 |---|---|---|
-| burst | whole recorder, 139 us | 105.0 min at tt, 100.0 to 103.9 at the other corners |
-| wake | whole recorder, 6 us | 15.9 min at tt, 16.9 to 19.1 at the other corners |
-| power | whole recorder, 19 us | stopped at its 30-minute time-out |
-| linearity | one channel, 139 us | 18.5 min at tt, 17.1 to 17.8 at the other corners |
-| capture80 | one channel, 139 us | 21.9 min at tt, 19.6 to 21.4 at the other corners |
-| pedestal | one channel, 139 us | 17.8 to 19.6 min a sample |
+| burst | whole recorder, 135 us | 88.0 min at tt, 84.2 to 88.4 at the other corners |
+| wake | whole recorder, 6 us | 9.5 min at tt, 9.0 to 9.7 at the other corners |
+| power | whole recorder, 19 us | 23.6 min at tt |
+| linearity | one channel, 135 us | 16.2 min at tt, 15.2 to 17.2 at the other corners |
+| capture80 | one channel, 135 us | 16.4 min at tt, 15.9 to 16.6 at the other corners |
+| pedestal | one channel, 135 us | 15.5 to 17.4 min a sample |
+| overload | one channel, three frames side by side | 13.4 min a frame |
+| droop | one channel, 15 and 165 us side by side | 4.0 and 13.2 min |
 
-That CI run took 142 minutes (8,520 s) and failed on the power bench's time-out. The plan's budget of 40 minutes of one core for the burst, 8 for a one-channel frame and 90 for the whole sign-off run is missed by a factor of two or more, and CI must finish within 120 minutes; the miss is listed in `signoff/pending`. The same frames took about a third less CPU on this kind of machine in the previous session's CI run (linearity 12.6 minutes at tt), so the machine's speed varies. Three changes followed that run and were checked with `signoff sim` at tt only: frames end just after their last read (2 % fewer iterations), the wake bench steps at most 10 ns instead of 2 ns (a quarter fewer iterations), and `make test` runs pytest and the drawn channel's sign-off run beside the recorder's. The frame benches' time-outs are now 40 minutes and the power bench's 60. The whole CI was not run again after them.
+The CI run took 111 minutes (6,676 s), of which the recorder's sign-off run took 111 minutes with pytest and the drawn channel's sign-off run beside it. Against the previous CI run on commit 59b2d46 (Magic's extraction, 2 ns wake step), the burst took 16 % less CPU, the one-channel frames 7 to 25 % less and the wake bench 45 % less. The plan's budgets of 40 minutes of one core for the burst, 8 for a one-channel frame and 90 for the whole sign-off run are still missed, and the specification aims at 30 minutes for CI; the miss is listed in `signoff/pending`. With 111 minutes against the 120 in which CI must finish, a slower machine can still run out of time.
 
 Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -95,7 +99,7 @@ Rows that are not met, and every part of the specification not built yet, are li
 
 The project needs the `signoff` sign-off tool, ngspice 45 with XSPICE and d_cosim, Verilator, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, which the machine image provides, and GNU make. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
 
-Two commands do all the set-up on a fresh machine. Each first installs the C++ compiler (when it is missing), NumPy, pytest and gdstk, builds the sequencer from source and draws the channel (`make layout`). The first then runs the burst at typical and prints its figures. The second runs the measurement tests and the sequencer's edge test, then `signoff run` on the drawn channel's configuration and on the recorder's, and prints the pending list.
+Two commands do all the set-up on a fresh machine. Each first installs the C++ compiler (when it is missing), NumPy, pytest and gdstk, builds the sequencer from source, draws the channel (`make layout`), extracts it with `signoff extract` and writes the reduced netlist that the recorder's benches simulate. The first then runs the burst at typical and prints its figures. The second runs the measurement tests and the sequencer's edge test, then `signoff run` on the drawn channel's configuration and on the recorder's, and prints the pending list.
 
 ```
 make burst
@@ -134,6 +138,6 @@ PD high holds the analog off. When PD falls the bias starts and the amplifiers s
 | tables | gm/ID and delay tables with their generator |
 | signoff | the configuration, the locked limits and the pending list |
 | corners | the crossed corners, run outside CI, and their runner |
-| layout | the gdstk script that draws sca_channel, and the script that plots it |
+| layout | the gdstk script that draws sca_channel, the script that plots it, and the script that reduces its extraction for the recorder's benches |
 | tests | pytest tests of the measurements and of the sequencer's edges, with their inputs and the planted faults' patches in `tests/cases` |
 | doc | the design review table, the channel's layout, the crossed-corner results and the notes on design failures |
