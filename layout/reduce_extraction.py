@@ -2,19 +2,7 @@
 # ---------------------------------------------------------------------------
 # reduce_extraction.py    frame-bench netlist of the extracted channel
 # ---------------------------------------------------------------------------
-"""Write a lighter copy of Magic's extraction of sca_channel.
-
-The fingers of one drawn device become one instance with nf, as in the
-schematic. A coupling to VDDA goes to VSS, since both are ideal supplies in
-every bench. A coupling between two nets that a gate always drives goes to
-VSS at both of its ends when it is below 1 fF, since such a net is held by
-its driver, while the larger ones (phase pairs, a gate's input against its
-output) stay and keep the edges' shape. Each net's capacitance to VSS is then summed into one
-capacitor. Every coupling that touches any other net is kept as drawn: the
-storage plates, select latches, summing node, plate line, the clamps' and the
-amplifier's inner nodes, the bias line and the inputs.
-
-usage: reduce_extraction.py EXTRACTED.spice REDUCED.spice
+"""usage: reduce_extraction.py EXTRACTED.spice REDUCED.spice
 """
 
 import collections
@@ -25,7 +13,12 @@ SUPPLY = "VDDA"
 SMALL  = 1e-15
 GROUND = ("VSS", "0")
 
-# nets driven by a logic gate, an inverter or a sequencer buffer at all times
+# nets driven by a logic gate, an inverter or a sequencer buffer at all times.
+# Their couplings to each other below SMALL go to VSS at both ends, since the
+# driver holds either end; larger ones (phase pairs, a gate's input against
+# its output) shape the edges and stay. A coupling that touches any other net
+# (top plates, select latches, summing node, plate line, the clamps' and the
+# amplifier's inner nodes, the bias line, the inputs) stays as drawn.
 DRIVEN = {
     "CAP", "CLK", "CLR", "PD", "RDO", "RDW", "RST", "TRK", "TST",
     "ckb", "en", "enb", "ne", "no", "pdb", "peb", "pei", "phe", "pheb",
@@ -50,6 +43,7 @@ def driven(net):
     return net in DRIVEN or bool(DRIVEN_PATTERN.match(net))
 
 
+# VDDA and VSS are both ideal supplies in every bench
 def grounded(net):
     return net in GROUND or net == SUPPLY
 
@@ -68,7 +62,8 @@ def reduce(lines):
     if not body or not footer:
         raise ValueError("no .subckt ... .ends block in the extraction")
 
-    # fingers: same model, gate, body, length, width and source/drain pair
+    # fingers (same model, gate, body, length, width and source/drain pair)
+    # become one instance with nf, as in the schematic
     fingers = collections.OrderedDict()
     to_ground = collections.OrderedDict()
     couplings = collections.OrderedDict()
@@ -99,6 +94,7 @@ def reduce(lines):
         else:
             others.append(line)
 
+    # one capacitor to VSS a net
     out = list(header)
     for index, ((model, gate, bulk, length, width, _), group) in enumerate(fingers.items()):
         drain, source, params = group[0]
