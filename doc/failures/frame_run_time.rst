@@ -309,9 +309,10 @@ configuration still simulates Magic's extraction.
      - 624
      - 427 / 92 / 39
 
-The paired runs shared the machine with two to five others, so the seconds
-compare within a pair. The reduction takes about a quarter to a third off
-each run. Its error was judged on the figures that the extraction is for. The
+The runs shared the machine with two to five others. The two linearity
+frames ran side by side, but the reduced burst copy ran beside fewer runs than
+its reference, so its saving is overstated here; the CI run at the end of this
+note gives the burst's saving under equal load, 16 %. Its error was judged on the figures that the extraction is for. The
 readout-gap drift at tt was 1.551 mV on Magic's extraction and 1.535 mV on the
 reduced netlist. A first rule that moved every coupling between two driven
 nets to VSS gave 1.415 mV, because it dropped the 18 fF between the reset
