@@ -94,7 +94,6 @@ def reduce(lines):
         else:
             others.append(line)
 
-    # one capacitor to VSS a net
     out = list(header)
     for index, ((model, gate, bulk, length, width, _), group) in enumerate(fingers.items()):
         drain, source, params = group[0]
@@ -114,6 +113,8 @@ def reduce(lines):
             f" ps={area['ps']:.6g} w={float(width) * count:.6g} l={length}"
             + (f" nf={count}" if count > 1 else "") + "\n")
     out.extend(others)
+
+    # one capacitor to VSS a net
     for index, (net, value) in enumerate(to_ground.items()):
         out.append(f"Cg{index} {net} VSS {value:.6g}\n")
     for index, ((first, second), value) in enumerate(couplings.items()):
