@@ -71,7 +71,7 @@ crossed: $(LOGIC) $(GDS) $(FRAMES)
 # Tests
 # ---------------------------------------------------------------------------
 
-pytest: $(SETUP)
+pytest: $(LOGIC)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(LOGIC) $(GDS) $(FRAMES)
