@@ -21,7 +21,8 @@ def reduced():
 
 
 def capacitors(lines):
-    return {tuple(words[1:3]): float(words[3]) for words in lines if words and words[0][0] == "C"}
+    """Capacitors in fF by their pair of nets, so that pytest.approx's absolute floor does not hide them."""
+    return {tuple(words[1:3]): 1e15 * float(words[3]) for words in lines if words and words[0][0] == "C"}
 
 
 def test_fingers_become_one_device():
@@ -38,19 +39,21 @@ def test_fingers_become_one_device():
 
 def test_couplings_by_kind():
     caps = capacitors(reduced())
-    assert caps[("RST", "s3b")] == pytest.approx(1.8e-14)     # large, between driven nets: kept
-    assert caps[("REFL", "RST")] == pytest.approx(7.4e-16)    # into the summing node: kept
+    assert caps[("RST", "s3b")] == pytest.approx(18.0)        # large, between driven nets: kept
+    assert caps[("REFL", "RST")] == pytest.approx(0.74)       # into the summing node: kept
     assert ("RST", "xc0_en") not in caps                      # small, between driven nets: to VSS
-    assert caps[("s3b", "VSS")] == pytest.approx(3.3e-15 + 5.9e-16)
-    assert caps[("xc0_en", "VSS")] == pytest.approx(1.0e-15 + 2.0e-16)
-    assert caps[("RST", "VSS")] == pytest.approx(2.0e-16)
+    assert caps[("s3b", "VSS")] == pytest.approx(3.3 + 0.59)
+    assert caps[("xc0_en", "VSS")] == pytest.approx(1.0 + 0.2)
+    assert caps[("RST", "VSS")] == pytest.approx(0.2)
     assert not any("VDDA" in pair for pair in caps)
+    assert len(caps) == 5
 
 
-def test_capacitance_kept_but_between_supplies():
+def test_total_capacitance():
+    # the 40 fF between the supplies go, a small driven coupling counts at both ends
     before = capacitors([line.split() for line in CASE.read_text().splitlines()])
     after = capacitors(reduced())
-    assert sum(after.values()) == pytest.approx(sum(before.values()) - 4.0e-14)
+    assert sum(after.values()) == pytest.approx(sum(before.values()) - 40.0 + 0.2)
 
 
 def test_no_subcircuit_fails(tmp_path):
