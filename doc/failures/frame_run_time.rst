@@ -304,7 +304,7 @@ configuration still simulates Magic's extraction.
      - 98,556
      - 853
      - 551 / 154 / 62
-   * - the same, reduced netlist
+   * - the same, reduced netlist (finger areas of the first version below)
      - 99,006
      - 624
      - 427 / 92 / 39
@@ -312,7 +312,9 @@ configuration still simulates Magic's extraction.
 The runs shared the machine with two to five others. The two linearity
 frames ran side by side, but the reduced burst copy ran beside fewer runs than
 its reference, so its saving is overstated here; the CI run at the end of this
-note gives the burst's saving under equal load, 16 %. Its error was judged on the figures that the extraction is for. The
+note gives the burst's saving under equal load, 16 %.
+
+Its error was judged on the figures that the extraction is for. The
 readout-gap drift at tt was 1.551 mV on Magic's extraction and 1.535 mV on the
 reduced netlist. A first rule that moved every coupling between two driven
 nets to VSS gave 1.415 mV, because it dropped the 18 fF between the reset
@@ -337,7 +339,9 @@ row and the project's overload rows (1 mV each), whose figures are
 differences between cells or between frames on one netlist. A first version
 summed the fingers' drain and source areas without regard to which way each
 finger was drawn; it now adds each finger's areas to the net that they lie
-on.
+on. Its first tests compared capacitances in farads with pytest.approx, whose
+absolute floor of 1e-12 let any femtofarad value pass; they now compare in
+fF, and a doubled coupling planted in a copy of the script fails two of them.
 
 The CI run on commit 7f87afa, the first with the reduced netlist, took 111
 minutes and passed. The burst took 84 to 88 minutes of CPU a corner (100 to
