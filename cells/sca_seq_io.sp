@@ -35,9 +35,8 @@ aseq [dclk drstn dpd dtrig dread dtest]
 + dcap drdw3 drdw2 drdw1 drdw0 drst3 drst2 drst1 drst0 dtrk dtst drdo dclr
 + dm3 dm2 dm1 dm0 dvalid dbusy dhold] seq_logic
 
-.model seq_logic d_cosim(
-+ simulation = "$ROOT/build/logic/sca_seq_cosim.so"
-+ delay      = 300p)                   $ dfrtp_1 clock to Q, tt, light load
+* The including deck defines seq_logic as a d_cosim model with delay = 300p
+* and simulation set to the recorder's or the one-channel library.
 
 * ---------------------------------------------------------------------------
 * Output bridges and buffers

@@ -34,13 +34,17 @@
 //
 // dout_sel bits 31 to 20 are SEL[31] to SEL[20].
 
-module sca_seq_cosim (
+module sca_seq_cosim #(
+  parameter int CHANNELS = 4
+) (
   input  logic [5:0]  din,
   output logic [31:0] dout_sel,
   output logic [19:0] dout_ctl
 );
 
-  sca_seq sequencer (
+  sca_seq #(
+    .CHANNELS (CHANNELS)
+  ) sequencer (
     .CLK   (din[5]),
     .RSTN  (din[4]),
     .PD    (din[3]),

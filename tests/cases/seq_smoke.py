@@ -6,13 +6,17 @@
 
 Usage, from the project root after logic/build.sh:
 
-    python3 tests/cases/seq_smoke.py [--keep DIR]
+    python3 tests/cases/seq_smoke.py [--case NAME] [--jobs N] [--keep DIR]
 
-ngspice does not expand $ROOT inside the d_cosim library path, so the deck
-and cells/sca_seq_io.sp are run from copies with $ROOT replaced. This deck
-also had that path's case lowered when run from a folder with a capital
-letter, so the library is linked into the run folder and named there by a
-relative path without capitals.
+Each case runs the deck with one of the two libraries, READ rising in the
+high or the low phase of the 2 MHz clock, and its own readout duty and stop
+time. Without --case every case runs.
+
+ngspice does not expand $ROOT inside the d_cosim library path, so the deck is
+run from a copy with $ROOT replaced. This deck also had that path's case
+lowered when run from a folder with a capital letter, so the library is
+linked into the run folder and named there by a relative path without
+capitals.
 """
 
 import argparse
@@ -21,38 +25,85 @@ import subprocess
 import sys
 import tempfile
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests" / "cases" / "seq_smoke.sp"
-CELL = ROOT / "cells" / "sca_seq_io.sp"
-LIBRARY = ROOT / "build" / "logic" / "sca_seq_cosim.so"
+LOGIC = ROOT / "build" / "logic"
 LIBRARY_LINE = "$ROOT/build/logic/sca_seq_cosim.so"
 
 VDDD = 1.8
 MAX_DELAY = 2e-9          # CLK edge to port, both at half supply
+TCLK2 = 2.6e-6            # first rising edge of the 2 MHz clock
+PERIOD2 = 500e-9
+READ_DELAY = 10e-9        # READ rise after the CLK edge that opens its phase
 
 OUTPUTS = ([f"SEL{i}" for i in range(32)] + ["CAP"]
            + [f"RDW{i}" for i in range(4)] + [f"RST{i}" for i in range(4)]
            + ["TRK", "TST", "RDO", "CLR"] + [f"M{i}" for i in range(4)]
            + ["VALID", "BUSY", "HOLD"])
 RESET_HIGH = ["RST0", "RST1", "RST2", "RST3", "M0"]
+ALL_SEL = [f"SEL{i}" for i in range(32)]
+ALL_RDW = [f"RDW{i}" for i in range(4)]
+ALL_RST = [f"RST{i}" for i in range(4)]
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    library: str
+    channels: int
+    read_phase: str       # CLK level when READ rises
+    duty: float           # of the 2 MHz clock
+    stop: float
+
+    @property
+    def read_time(self):
+        edge = TCLK2 + PERIOD2
+        if self.read_phase == "low":
+            edge += self.duty * PERIOD2
+        return edge + READ_DELAY
+
+
+# The one-channel case with READ in the low phase runs to the end of readout
+# and through the clear to ARM.
+CASES = [
+    Case("ch4_read_high", "sca_seq_cosim.so", 4, "high", 0.50, 13.2e-6),
+    Case("ch4_read_low", "sca_seq_cosim.so", 4, "low", 0.45, 9.7e-6),
+    Case("ch1_read_low", "sca_seq_cosim_ch1.so", 1, "low", 0.50, 46.0e-6),
+    Case("ch1_read_high", "sca_seq_cosim_ch1.so", 1, "high", 0.55, 7.4e-6),
+]
 
 
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
 
-def run_deck(folder):
-    cell = CELL.read_text()
-    if cell.count(LIBRARY_LINE) != 1:
-        sys.exit(f"seq_smoke: {CELL} names its library other than as {LIBRARY_LINE}")
-    (folder / "sca_seq_cosim.so").symlink_to(LIBRARY)
-    cell = cell.replace(LIBRARY_LINE, "./sca_seq_cosim.so").replace("$ROOT", str(ROOT))
-    (folder / "sca_seq_io.sp").write_text(cell)
+def set_param(deck, name, value):
+    deck, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}",
+                          deck, flags=re.M)
+    if count != 1:
+        sys.exit(f"seq_smoke: {DECK} has no single .param {name}")
+    return deck
+
+
+def run_deck(case, folder):
     deck = DECK.read_text()
-    deck = deck.replace("$ROOT/cells/sca_seq_io.sp", str(folder / "sca_seq_io.sp"))
-    deck = deck.replace("$ROOT", str(ROOT))
+    if deck.count(LIBRARY_LINE) != 1:
+        sys.exit(f"seq_smoke: {DECK} names its library other than as {LIBRARY_LINE}")
+    library = LOGIC / case.library
+    link = folder / case.library
+    link.unlink(missing_ok=True)
+    link.symlink_to(library)
+    deck = deck.replace(LIBRARY_LINE, f"./{case.library}").replace("$ROOT", str(ROOT))
+    deck = set_param(deck, "tread", f"{case.read_time * 1e6:.4f}u")
+    deck = set_param(deck, "duty2", f"{case.duty}")
+    deck, count = re.subn(r"^tran 1n \S+ 0 1n$", f"tran 1n {case.stop * 1e6:.2f}u 0 1n",
+                          deck, flags=re.M)
+    if count != 1:
+        sys.exit(f"seq_smoke: {DECK} has no single tran line")
     (folder / "seq_smoke.sp").write_text(deck)
 
     start = time.monotonic()
@@ -96,36 +147,44 @@ def crossings(times, values, level):
 # Expected edges
 # ---------------------------------------------------------------------------
 
-def expected_events(edges, inputs):
+def expected_events(edges, inputs, channels):
     """List of (edge index, signal, value, label); index -1 is power-up."""
 
     def first_rise_after(t):
         return next(i for i, (te, kind) in enumerate(edges) if te > t and kind == "R")
 
     events = [(-1, name, 1, "power-up (reset values)") for name in RESET_HIGH]
+    marks = {}
 
     def add(edge, signals, value, label):
         for name in signals:
             events.append((edge, name, value, label))
 
+    def clear(edge, after_readout):
+        if after_readout:
+            add(edge, ["RDO", "BUSY"], 0, "CLEAR period 0")
+        add(edge, ALL_SEL, 1, "CLEAR period 0")
+        add(edge + 2, ["CLR", "RDO"], 1, "CLEAR period 1")
+        add(edge + 30, ["CLR", "RDO"], 0, "CLEAR period 15")
+        add(edge + 32, ALL_SEL[1:], 0, "ARM")
+        add(edge + 32, ["TRK"], 1, "ARM")
+        return edge + 32
+
     # reset release and clear
     release = max(t for t, v in inputs["PD"] if v == 0)
-    clear = first_rise_after(release) + 4
-    add(clear, [f"SEL{i}" for i in range(32)], 1, "CLEAR period 0")
-    add(clear + 4, ["CLR", "RDO"], 1, "CLEAR period 2")
-    add(clear + 60, ["CLR", "RDO"], 0, "CLEAR period 30")
-    arm = clear + 64
-    add(arm, [f"SEL{i}" for i in range(1, 32)], 0, "ARM")
-    add(arm, ["TRK"], 1, "ARM")
+    marks["PD fall"] = release
+    marks["ARM"] = clear(first_rise_after(release) + 4, False)
 
     # static test select
     for t, v in inputs["TEST"]:
         add(first_rise_after(t) + 2, ["TST"], v, "TEST + 1 period")
 
-    # trigger and capture
+    # trigger and capture, a second TRIG in readout is ignored
     trigger = first_rise_after(min(t for t, v in inputs["TRIG"] if v == 1))
+    marks["TRIG sampled"] = trigger
     add(trigger + 4, ["BUSY"], 1, "TRIG sampled + 4 edges")
     add(trigger + 5, ["CAP"], 1, "F(-1)")
+    marks["CAP rise"] = trigger + 5
 
     def rise(k):
         return trigger + 6 + 2 * k
@@ -143,57 +202,72 @@ def expected_events(edges, inputs):
     add(fall(16), ["HOLD"], 1, "F(16)")
     add(fall(20), ["RDO"], 1, "F(20)")
 
-    # readout start
+    # readout, one cell period of 4 * channels steps at a time, step 0 being
+    # the rising edge on which READ's edge detect moves the state
     read = first_rise_after(min(t for t, v in inputs["READ"] if v == 1))
-    add(read + 5, ["HOLD"], 0, "READ sampled + 5 edges")
-    start = read + 6
-
-    # readout, one row of the edge table at a time
+    marks["READ sampled"] = read
+    steps = 4 * channels
     for k in range(33):
-        base = start + 32 * k
+        base = read + 4 + steps * k
 
-        def step(e, signals, value):
-            add(base + e, signals, value, f"cell {k} e={e}")
+        def step(s, signals, value):
+            add(base + s, signals, value, f"cell {k} step {s}")
 
-        if k > 0:
-            step(1, ["RDW3", "M3", "VALID"], 0)
-            step(1, ["M0"], 1)
-            step(2, [f"SEL{k - 1}"], 0)
-            step(2, ["RST3"], 1)
+        if k == 0:
+            step(1, ["HOLD"], 0)
+            marks["first readout event"] = base + 1
+        else:
+            step(1, [f"SEL{k - 1}"], 0)
+            step(1, ALL_RDW + ["VALID"], 0)
+            step(1, ALL_RST, 1)
+            if channels > 1:
+                step(1, [f"M{channels - 1}"], 0)
+                step(1, ["M0"], 1)
         if k == 32:
+            marks["end of readout"] = base + 1
+            marks["ARM after readout"] = clear(base + 2, True)
             break
-        step(2, [f"SEL{k}"], 1)
-        step(2, ["RST0", "RST1", "RST2"], 0)
-        step(3, ["RDW0", "RDW1", "RDW2"], 1)
-        step(6, ["RST3"], 0)
-        step(7, ["RDW3", "VALID"], 1)
-        for channel, e in ((0, 9), (1, 17), (2, 25)):
-            step(e, [f"RDW{channel}", f"M{channel}", "VALID"], 0)
-            step(e, [f"M{channel + 1}"], 1)
-            step(e + 1, [f"RST{channel}"], 1)
-            step(e + 6, ["VALID"], 1)
+        step(1, [f"SEL{k}"], 1)
+        step(2, ALL_RST, 0)
+        step(2, ALL_RDW, 1)
+        step(3, ["VALID"], 1)
+        for channel in range(1, channels):
+            step(4 * channel + 1, [f"M{channel - 1}", "VALID"], 0)
+            step(4 * channel + 1, [f"M{channel}"], 1)
+            step(4 * channel + 3, ["VALID"], 1)
 
-    return [event for event in events if event[0] < len(edges)]
+    return [event for event in events if event[0] < len(edges)], marks
 
 
 # ---------------------------------------------------------------------------
 # Check and report
 # ---------------------------------------------------------------------------
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--keep", type=Path, help="folder for the run files")
-    arguments = parser.parse_args()
+def check_inputs(case, edges, inputs):
+    """The READ pulse must be the shortest the pin allows, in its phase."""
+    failures = []
+    phases = [later - earlier for (earlier, _), (later, _) in zip(edges, edges[1:])]
+    if min(phases) < 20e-9:
+        failures.append(f"stimulus: CLK has a {min(phases) * 1e9:.1f} ns phase")
+    rises = [t for t, v in inputs["READ"] if v == 1]
+    falls = [t for t, v in inputs["READ"] if v == 0]
+    if len(rises) != 1 or len(falls) != 1:
+        return [f"stimulus: READ has {len(rises)} rises and {len(falls)} falls"]
+    width = falls[0] - rises[0]
+    if abs(width - PERIOD2 - 100e-9) > 1e-9:
+        failures.append(f"stimulus: READ is {width * 1e9:.1f} ns wide")
+    before = [kind for te, kind in edges if te < rises[0]][-1]
+    phase = "high" if before == "R" else "low"
+    if phase != case.read_phase:
+        failures.append(f"stimulus: READ rises in the {phase} phase of CLK")
+    sampled = [te for te, kind in edges if kind == "R" and rises[0] < te < falls[0]]
+    if len(sampled) != 1:
+        failures.append(f"stimulus: {len(sampled)} rising CLK edges sample READ high")
+    return failures
 
-    if not LIBRARY.exists():
-        sys.exit(f"seq_smoke: {LIBRARY} is missing, run logic/build.sh first")
 
-    if arguments.keep:
-        arguments.keep.mkdir(parents=True, exist_ok=True)
-        folder = arguments.keep
-    else:
-        folder = Path(tempfile.mkdtemp(prefix="seq_smoke_"))
-    table, elapsed = run_deck(folder)
+def check_case(case, folder):
+    table, elapsed = run_deck(case, folder)
     data = read_table(table)
     times = data["time"]
     level = VDDD / 2
@@ -201,7 +275,8 @@ def main():
     edges = [(t, "R" if v else "F") for t, v in crossings(times, data["clk"], level)]
     inputs = {name: crossings(times, data[name.lower()], level)
               for name in ("RSTN", "PD", "TRIG", "READ", "TEST")}
-    expected = expected_events(edges, inputs)
+    expected, marks = expected_events(edges, inputs, case.channels)
+    failures = check_inputs(case, edges, inputs)
 
     # every measured output edge, tied to the CLK edge before it
     measured = {}
@@ -212,7 +287,6 @@ def main():
             delay = t - edges[index][0] if index >= 0 else t
             measured.setdefault((index, name, v), []).append((t, delay))
 
-    failures = []
     groups = {}
     for index, name, value, label in expected:
         hits = measured.pop((index, name, value), [])
@@ -228,8 +302,10 @@ def main():
             failures.append(f"unexpected: {name} -> {value} at {t * 1e9:.2f} ns")
 
     # report
-    print(f"{'event':<24} {'edge':>4} {'CLK edge (ns)':>14} {'port (ns)':>11} "
-          f"{'delay (ns)':>11}  outputs")
+    lines = [f"case {case.name}: {case.library}, CHANNELS = {case.channels}, "
+             f"READ in the {case.read_phase} phase, {case.duty:.0%} duty",
+             f"{'event':<24} {'edge':>4} {'CLK edge (ns)':>14} {'port (ns)':>11} "
+             f"{'delay (ns)':>11}  outputs"]
     for (index, label), rows in sorted(groups.items()):
         kind = edges[index][1] if index >= 0 else "-"
         clock = f"{edges[index][0] * 1e9:.3f}" if index >= 0 else "-"
@@ -238,15 +314,67 @@ def main():
         spread = (f"{min(delays) * 1e9:.3f}" if len(rows) == 1 else
                   f"{min(delays) * 1e9:.3f}-{max(delays) * 1e9:.3f}")
         names = " ".join(f"{n}{'+' if v else '-'}" for n, v, _, _ in rows)
-        print(f"{label:<24} {kind:>4} {clock:>14} {first * 1e9:>11.3f} {spread:>11}  {names}")
+        lines.append(f"{label:<24} {kind:>4} {clock:>14} {first * 1e9:>11.3f} "
+                     f"{spread:>11}  {names}")
 
-    print(f"\nngspice run time {elapsed:.1f} s, {len(edges)} CLK edges, "
-          f"{len(expected)} expected output edges")
-    for failure in failures:
-        print(failure)
-    passed = len(expected) - sum(1 for f in failures if not f.startswith("unexpected"))
-    print(f"{passed} passed, {len(failures)} failed")
-    return 1 if failures else 0
+    # latencies in rising CLK edges and from the READ-sampling edge
+    def rising_between(first, last):
+        return sum(1 for i in range(first + 1, last + 1) if edges[i][1] == "R")
+
+    lines.append("")
+    first_rise = next(i for i, (te, kind) in enumerate(edges)
+                      if te > marks["PD fall"] and kind == "R")
+    lines.append(f"PD fall to ARM: rising edge {rising_between(first_rise, marks['ARM']) + 1} "
+                 f"after PD falls")
+    lines.append(f"TRIG sampled to CAP rise: {rising_between(marks['TRIG sampled'], marks['CAP rise'])} "
+                 f"rising edges and the falling edge after them")
+    read = marks["READ sampled"]
+    marks["last readout event in the run"] = max(
+        index for index, _, _, label in expected if label.startswith("cell "))
+    for name in ("first readout event", "last readout event in the run", "end of readout",
+                 "ARM after readout"):
+        if marks[name] < len(edges):
+            index = marks[name]
+            lines.append(f"READ sampled to {name}: {rising_between(read, index)} rising edges, "
+                         f"{(edges[index][0] - edges[read][0]) * 1e6:.3f} us "
+                         f"({edges[index][1]} edge)")
+
+    lines.append(f"\nngspice run time {elapsed:.1f} s, {len(edges)} CLK edges, "
+                 f"{len(expected)} expected output edges")
+    lines.extend(failures)
+    passed = len(expected) - sum(1 for f in failures if f.startswith(("missing", "late")))
+    lines.append(f"{passed} passed, {len(failures)} failed")
+    return not failures, "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--case", choices=[case.name for case in CASES],
+                        help="run this case only")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at a time")
+    parser.add_argument("--keep", type=Path, help="folder for the run files")
+    arguments = parser.parse_args()
+
+    cases = [case for case in CASES if arguments.case in (None, case.name)]
+    for case in cases:
+        if not (LOGIC / case.library).exists():
+            sys.exit(f"seq_smoke: {LOGIC / case.library} is missing, run logic/build.sh first")
+
+    if arguments.keep:
+        base = arguments.keep
+    else:
+        base = Path(tempfile.mkdtemp(prefix="seq_smoke_"))
+    folders = {case.name: base / case.name for case in cases}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(lambda case: check_case(case, folders[case.name]), cases))
+
+    for passed, report in results:
+        print(report)
+        print()
+    return 0 if all(passed for passed, _ in results) else 1
 
 
 if __name__ == "__main__":

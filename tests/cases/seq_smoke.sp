@@ -1,11 +1,15 @@
 seq_smoke: sequencer frame through bridges and kit buffers
 * ---------------------------------------------------------------------------
-* seq_smoke.sp    one sequencer frame, capture to second readout cell
+* seq_smoke.sp    one sequencer frame, capture into readout
 * ---------------------------------------------------------------------------
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/sca_seq_io.sp
+
+.model seq_logic d_cosim(
++ simulation = "$ROOT/build/logic/sca_seq_cosim.so"
++ delay      = 300p)                   $ dfrtp_1 clock to Q, tt, light load
 
 .param vdd  = 1.8
 .param vddd = 1.8
@@ -19,15 +23,17 @@ vvddd VDDD 0 {vddd}
 vvss  VSS  0 0
 
 * ---------------------------------------------------------------------------
-* Clock, 20 MHz in capture and 4 MHz from the middle of HOLD
+* Clock, 20 MHz in capture and 2 MHz from the middle of HOLD
 * ---------------------------------------------------------------------------
 
 * The switch instant lies in a low phase of both clocks, so the 50 ohm line
 * sees a long low phase and no runt pulse.
-.param tswitch = 3.640u
+.param tswitch = 2.490u
+.param tclk2   = 2.600u
+.param duty2   = 0.5
 vclk20 clk20 0 pulse(0 {vddd} 10n 1n 1n 24n 50n)
-vclk4  clk4  0 pulse(0 {vddd} 3.760u 1n 1n 124n 250n)
-bclk   clksrc 0 v = time < tswitch ? v(clk20) : v(clk4)
+vclk2  clk2  0 pulse(0 {vddd} {tclk2} 1n 1n {duty2*500n - 1n} 500n)
+bclk   clksrc 0 v = time < tswitch ? v(clk20) : v(clk2)
 rclk   clksrc CLK 50
 
 * ---------------------------------------------------------------------------
@@ -35,13 +41,18 @@ rclk   clksrc CLK 50
 * ---------------------------------------------------------------------------
 
 * PD release after RSTN, TEST pulse in clear, TRIG in ARM, READ in HOLD,
-* then a second TRIG in readout that must be ignored.
+* then a second TRIG in readout that must be ignored. READ lasts one 2 MHz
+* period plus 100 ns, the shortest the pin allows, and rises 10 ns after a
+* CLK edge, so exactly one rising edge samples it.
+.param tread = 3.110u
+.param wread = 600n
 vrstn rstnsrc 0 pwl(0 0 100n 0 101n {vddd})
 vpd   pdsrc   0 pwl(0 {vddd} 200n {vddd} 201n 0)
-vtest testsrc 0 pwl(0 0 700n 0 701n {vddd} 1.000u {vddd} 1.001u 0)
-vtrig trigsrc 0 pwl(0 0 2.213u 0 2.214u {vddd} 2.513u {vddd} 2.514u 0
-+ 7.013u 0 7.014u {vddd} 7.313u {vddd} 7.314u 0)
-vread readsrc 0 pwl(0 0 4.413u 0 4.414u {vddd})
+vtest testsrc 0 pwl(0 0 400n 0 401n {vddd} 600n {vddd} 601n 0)
+vtrig trigsrc 0 pwl(0 0 1.213u 0 1.214u {vddd} 1.513u {vddd} 1.514u 0
++ 5.413u 0 5.414u {vddd} 6.013u {vddd} 6.014u 0)
+vread readsrc 0 pwl(0 0 {tread} 0 {tread + 1n} {vddd} {tread + wread} {vddd}
++ {tread + wread + 1n} 0)
 
 rrstn rstnsrc RSTN 50
 rpd   pdsrc   PD   50
@@ -126,7 +137,7 @@ save SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21
 save SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31 CAP RDW0
 save RDW1 RDW2 RDW3 RST0 RST1 RST2 RST3 TRK TST RDO CLR M0 M1 M2 M3 VALID
 save BUSY HOLD
-tran 1n 13.6u 0 1n
+tran 1n 13.2u 0 1n
 wrdata seq_smoke.txt CLK RSTN PD TRIG READ TEST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
 + SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19
 + SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31 CAP
