@@ -34,22 +34,26 @@ XLOADB vdda 0 ibuf absent_bias_load
 * settled, CAP opens the gate in a low half-period, cell 0 samples on the
 * fall at t0 + 75 ns and cell 1 on the rise at t0 + 100 ns. Each SEL
 * changes only while its own phase is low.
+* Readout follows the 2 MHz edge table. SEL moves 250 ns before each
+* connection (t0 + 150 ns and t0 + 1150 ns), the second time on the instant
+* on which RDW falls and RST rises. RST falls and RDW rises together at
+* t0 + 400 ns and t0 + 1400 ns.
 VCK   cks   0 pulse(0 {vddd} 0 0.2n 0.2n 24.8n 50n)
 VCAP  caps  0 pwl(0 0 {t0+37.5n} 0 {t0+37.7n} {vddd} {t0+112.5n} {vddd} {t0+112.7n} 0)
 VTRK  trks  0 pwl(0 {vddd} {t0+137.5n} {vddd} {t0+137.7n} 0)
 VRDO  rdos  0 pwl(0 0 {t0+162.5n} 0 {t0+162.7n} {vddd})
 VSELA sela  0 pwl(0 0 {t0+40n} 0 {t0+40.2n} {vddd} {t0+90n} {vddd} {t0+90.2n} 0
-+                 {t0+390n} 0 {t0+390.2n} {vddd} {t0+1037.5n} {vddd} {t0+1037.7n} 0)
++                 {t0+150n} 0 {t0+150.2n} {vddd} {t0+1150n} {vddd} {t0+1150.2n} 0)
 VSELB selb  0 pwl(0 0 {t0+60n} 0 {t0+60.2n} {vddd} {t0+110n} {vddd} {t0+110.2n} 0
-+                 {t0+1390n} 0 {t0+1390.2n} {vddd} {t0+2037.5n} {vddd} {t0+2037.7n} 0)
++                 {t0+1150n} 0 {t0+1150.2n} {vddd})
 VSELC selc  0 pwl(0 0 {t0+40n} 0 {t0+40.2n} {vddd} {t0+90n} {vddd} {t0+90.2n} 0
-+                 {t0+1390n} 0 {t0+1390.2n} {vddd} {t0+2037.5n} {vddd} {t0+2037.7n} 0)
++                 {t0+1150n} 0 {t0+1150.2n} {vddd})
 VSELD seld  0 pwl(0 0 {t0+60n} 0 {t0+60.2n} {vddd} {t0+110n} {vddd} {t0+110.2n} 0
-+                 {t0+390n} 0 {t0+390.2n} {vddd} {t0+1037.5n} {vddd} {t0+1037.7n} 0)
-VRST  rsts  0 pwl(0 {vddd} {t0+400n} {vddd} {t0+400.2n} 0 {t0+1050n} 0 {t0+1050.2n} {vddd}
++                 {t0+150n} 0 {t0+150.2n} {vddd} {t0+1150n} {vddd} {t0+1150.2n} 0)
+VRST  rsts  0 pwl(0 {vddd} {t0+400n} {vddd} {t0+400.2n} 0 {t0+1150n} 0 {t0+1150.2n} {vddd}
 +                 {t0+1400n} {vddd} {t0+1400.2n} 0)
-VRDW  rdws  0 pwl(0 0 {t0+412.5n} 0 {t0+412.7n} {vddd} {t0+1025n} {vddd} {t0+1025.2n} 0
-+                 {t0+1412.5n} 0 {t0+1412.7n} {vddd})
+VRDW  rdws  0 pwl(0 0 {t0+400n} 0 {t0+400.2n} {vddd} {t0+1150n} {vddd} {t0+1150.2n} 0
++                 {t0+1400n} 0 {t0+1400.2n} {vddd})
 RCK   cks   clk  50
 RCAP  caps  cap  50
 RTRK  trks  trk  50

@@ -65,7 +65,7 @@ XMN A ON  B VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58
 XMP A ONB B VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balances the nfet's clock feedthrough
 .ends ch_switch_ref
 
-* S3 opens 125 ns before a cell connects, while the amplifier runs open
+* S3 opens 2 to 4 ns before a cell connects, while the amplifier runs open
 * loop. An nfet with a half-size dummy on B leaves almost no charge on the
 * summing node. A pfet would add only its gate overlap at VREF, which made
 * the output drift by 10 to 25 mV in that gap.
@@ -121,13 +121,21 @@ XNS2  TRK CLRD S2B  VDDA VSS ch_nor2
 XIS2  S2B  S2   VDDA VSS ch_inv
 XIS3  RST  S3B  VDDA VSS ch_inv
 XIS4  RDO  S4B  VDDA VSS ch_inv
-XNW   RDW CLR  WB   VDDA VSS ch_nor2
+XNW   RDWD CLR WB   VDDA VSS ch_nor2
 XIW   WB   W    VDDA VSS ch_inv
 
 * S2 opens 2 ns after CLR falls, so the reference line is held while the
 * cleared cells turn off and their charge cannot kick the amplifier
 XDC1  CLR   CLRX  VDDA VSS ch_inv_slow
 XDC2  CLRX  CLRD  VDDA VSS ch_inv_slow
+
+* RST falls and RDW rises on one edge, so RDW reaches the write gate through
+* two slow stages, 1.3 ns late at tt and 1.1 ns at ff_hot. A cell's EN then
+* rises 1.9 ns or more after S3 is off, with room for skew between the two
+* control buffers. On RDW's fall the delay keeps the select latches shut
+* until SEL has moved.
+XDR1  RDW   RDWX  VDDA VSS ch_inv_slow
+XDR2  RDWX  RDWD  VDDA VSS ch_inv_slow
 
 * clock gate and splitter, odd and even paths matched
 XNEN  CAP   PDB   ENB  VDDA VSS ch_nand2

@@ -6,8 +6,9 @@ Layout of the channel
 
 One channel (sca_channel) is drawn by layout/sca_channel.py with gdstk alone,
 and ``make layout`` writes build/gds/sca_channel.gds. The block is a strip
-816 um wide and 51.2 um high (41,800 um\ :sup:`2`). From left to right it
-contains the clock gate, the splitter and the write gate, the two phase
+825 um wide and 49.7 um high (41,000 um\ :sup:`2`, the bounding box of its
+shapes). From left to right it contains the clock gate, the splitter, the
+read-window delay and the write gate, the two phase
 driver halves, the 32 storage cells, a block with the reference and reset
 switches, the amplifier, the plate-line switches, the plate-line clamp and
 the control decode, and the clamp's hold capacitor.
@@ -86,7 +87,10 @@ and PHE, and both halves share one substrate rail on that axis. The four phase
 lines leave the halves through mirrored metal 3 drops and enter the array as
 parallel metal 2 lines of 0.26 um on a 0.8 um pitch, with the inner pair on
 the axis, and all four have the same length. The cross-coupled delay taps
-(EDLY and ODLY) and the write gate W run on mirrored vertical lines.
+(EDLY and ODLY) and the write gate W run on mirrored vertical lines. The
+read-window delay's two slow inverters sit in the control block beside the
+write gate, with their tracks (RDWX and RDWD) above W, so that the block
+keeps its substrate rail on the axis and grows upward.
 
 The amplifier's input pair XMP1/XMP2 is one row of four 8 um fingers in the
 order ABBA, with a dummy poly finger beyond each end, in its own n-well tied
@@ -99,7 +103,8 @@ distance from p-diffusion to an n-tap (LU.3).
 
 S2, S3 and the input pair are placed next to the array to keep REFL short.
 S3's switch and its half-size dummy open and close together in readout, when
-REFL floats for 125 ns, so their gate lines must couple equally into REFL. In
+REFL floats for 2 to 4 ns before the cell connects, so their gate lines must
+couple equally into REFL. In
 the switch block RST and S3B run on the two lowest tracks, below VREF and
 REFL, so that neither gate line crosses REFL's track, and each of the two
 devices has one REFL column beside its gate stub. S3B's track reaches over one

@@ -23,8 +23,8 @@ DRIVEN = {
     "CAP", "CLK", "CLR", "PD", "RDO", "RDW", "RST", "TRK", "TST",
     "ckb", "en", "enb", "ne", "no", "pdb", "peb", "pei", "phe", "pheb",
     "pho", "phob", "pob", "poi", "s1", "s1b", "s2", "s2b", "s3b", "s4b",
-    "st", "stb", "tstb", "w", "wb", "clrx", "clrd", "de1", "do1", "edly",
-    "odly",
+    "st", "stb", "tstb", "w", "wb", "clrx", "clrd", "rdwx", "rdwd", "de1",
+    "do1", "edly", "odly",
 }
 DRIVEN_PATTERN = re.compile(r"^(SEL\d+|xc\d+_en|xc\d+_enb)$")
 

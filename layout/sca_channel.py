@@ -543,8 +543,11 @@ def driver_half():
 # ---------------------------------------------------------------------------
 
 def control_block():
+    # The delay's tracks sit above W, since the block is placed by its W track
+    # and any track below it would push the substrate rail onto the odd phase
+    # driver's supply rail.
     tracks = ["PD", "CLR", "RDW", "CAP", "CLK", "PDB", "GX1", "ENB", "EN", "GX2",
-              "CKB", "GX3", "NE", "NO", "WB", "WX", "W", "VDDA", "VSS"]
+              "CKB", "GX3", "NE", "NO", "WB", "WX", "W", "VDDA", "VSS", "RDWX", "RDWD"]
     b = Block(tracks)
     inv(b, "PD", "PDB")
     nand2(b, "CAP", "PDB", "ENB", "GX1")
@@ -555,7 +558,11 @@ def control_block():
     b.p(1.0, 0.15, ["CKB", "NE"], "VSS")
     b.feed("n", "VSS")
     b.feed("p", "VDDA")
-    nor2(b, "RDW", "CLR", "WB", "WX")
+
+    # read window delay ahead of the write gate
+    inv(b, "RDW", "RDWX", slow=True)
+    inv(b, "RDWX", "RDWD", slow=True)
+    nor2(b, "RDWD", "CLR", "WB", "WX")
     inv(b, "WB", "W")
     b.plan()
     return b
