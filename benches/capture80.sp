@@ -5,8 +5,8 @@ gigue-echo capture at 80 MS/s: a 2 MHz burst on a 40 MHz clock, one channel
 * ---------------------------------------------------------------------------
 
 .param vdd=1.8 vddd=1.8
-.param period_fast=25n n_fast=200 period_slow=250n
-.param t_wake=0.219u t_trig=3.019u t_read=5.513u
+.param period_fast=25n n_fast=53 period_slow=500n duty=0.5 t_pause=0
+.param t_wake=0.219u t_trig=0.688u
 .param vtest_level=0.9 test_mode=0
 
 .include channel_frame.inc

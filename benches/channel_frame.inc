@@ -2,15 +2,21 @@
 * channel_frame.inc    one channel with the recorder's logic, bias and output
 * ---------------------------------------------------------------------------
 
-* Channel 0 alone, for the channel's own rows. The sequencer still reads four
-* slots a cell, and the multiplexer inputs of the absent channels sit at
-* VREF, so every fourth replayed sample is channel 0's. The shared part
+* Channel 0 alone, with the sequencer built for one channel, so a cell
+* period is two readout periods and the frame reads 32 samples. The
+* multiplexer inputs of the absent channels sit at VREF. The shared part
 * brings the recorder's estimated wire loads, so the absent channels' output
 * wires load VREF.
+
+.param frame_channels=1
 
 .include ../cells/gigue_echo.sp
 .include host.inc
 .include bias_loads.inc
+
+.model seq_logic d_cosim(
++ simulation = "$ROOT/build/logic/sca_seq_cosim_ch1.so"
++ delay      = 300p)                   $ dfrtp_1 clock to Q, tt, light load
 
 XSHARED vdda vddd 0 vref vtest out
 + clk pd rstn trig read test valid busy hold

@@ -9,14 +9,17 @@ gigue-echo droop: channel 0's first two cells read after a hold, one frame a run
 * not repeat the first frame before its read, so the runs are kept apart. The
 * supplies, models and cells come from the corner's header and netlist.
 
-.param period_fast=50n n_fast=100 period_slow=250n
-.param t_wake=0.213u t_trig=3.013u
+* CLK stops, low, through the added hold, which HOLD allows, and the readout
+* clock starts after it.
+.param period_fast=50n n_fast=49 period_slow=500n duty=0.5
+.param t_wake=0.213u t_trig=1.163u
 .param added_hold=0
-.param t_read={5.513u + added_hold}
+.param t_pause={added_hold}
 .param vtest_level=0.9 test_mode=0
 
-* eighth strobe at t_read + 8.987 us, ADC read 20 ns later
-.csparam t_stop={t_read + 9.1u}
+* cell 1's strobe seven readout periods after the readout clock starts, ADC
+* read 20 ns later
+.csparam t_stop={t_slow + 7*period_slow + 100n}
 
 .include channel_frame.inc
 

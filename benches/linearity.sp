@@ -1,8 +1,8 @@
 gigue-echo linearity: a 0.6 to 1.2 V ramp captured at 40 MS/s and replayed, one channel
 
 .param vdd=1.8 vddd=1.8
-.param period_fast=50n n_fast=100 period_slow=250n
-.param t_wake=0.213u t_trig=3.013u t_read=5.513u
+.param period_fast=50n n_fast=49 period_slow=500n duty=0.5 t_pause=0
+.param t_wake=0.213u t_trig=1.163u
 .param vtest_level=0.9 test_mode=0
 
 .include channel_frame.inc
@@ -11,10 +11,10 @@ gigue-echo linearity: a 0.6 to 1.2 V ramp captured at 40 MS/s and replayed, one 
 * Ramp through 50 ohm
 * ---------------------------------------------------------------------------
 
-* TRIG is taken at 3.05 us, so cell 0 samples at 3.225 us and cell 31 at
-* 4.000 us. The ramps cross 0.6 V and 1.2 V there and run on 125 ns
+* TRIG is taken at 1.2 us, so cell 0 samples at 1.375 us and cell 31 at
+* 2.150 us. The ramp crosses 0.6 V and 1.2 V there and runs on 125 ns
 * beyond both ends, so a few ns of aperture delay stay on the ramp.
-VS0 vs0 0 pwl(0 0.503 3.1u 0.503 4.125u 1.297)
+VS0 vs0 0 pwl(0 0.503 1.25u 0.503 2.275u 1.297)
 RS0 vs0 vin0 50
 
 .control

@@ -9,11 +9,11 @@ gigue-echo overload: channel 0's input driven out of range for 100 ns mid-captur
 * VDDA. The supplies, models and cells come from the corner's header and
 * netlist.
 
-.param period_fast=50n n_fast=100 period_slow=250n
-.param t_wake=0.213u t_trig=3.013u t_read=5.513u
+.param period_fast=50n n_fast=49 period_slow=500n duty=0.5 t_pause=0
+.param t_wake=0.213u t_trig=1.163u
 .param vtest_level=0.9 test_mode=0
 .param overload_level=0.9
-.param t_overload=3.6125u
+.param t_overload=1.7625u
 
 .include channel_frame.inc
 
@@ -21,13 +21,13 @@ gigue-echo overload: channel 0's input driven out of range for 100 ns mid-captur
 * Input through 50 ohm
 * ---------------------------------------------------------------------------
 
-* Cell n samples at 3.225 us + n x 25 ns. Cells 1 and 9 hold the ends of the
+* Cell n samples at 1.375 us + n x 25 ns. Cells 1 and 9 hold the ends of the
 * range when the overload starts, halfway between the edges of cells 15 and
 * 16. The input is flat at 0.9 V around the window, so the reference run
 * differs from the others in overload_level alone.
-VS0 vs0 0 pwl(0 0.9 3.1u 0.9 3.25u 1.2 3.45u 0.6 3.55u 0.9
+VS0 vs0 0 pwl(0 0.9 1.25u 0.9 1.40u 1.2 1.60u 0.6 1.70u 0.9
 + {t_overload} 0.9 {t_overload+1n} {overload_level} {t_overload+101n} {overload_level} {t_overload+102n} 0.9
-+ 3.775u 0.9 3.875u 1.2 4.075u 0.6)
++ 1.925u 0.9 2.025u 1.2 2.225u 0.6)
 RS0 vs0 vin0 50
 
 .control

@@ -1,8 +1,8 @@
 gigue-echo pedestals: VTEST captured through the test switch into every cell of channel 0
 
 .param vdd=1.8 vddd=1.8
-.param period_fast=50n n_fast=100 period_slow=250n
-.param t_wake=0.213u t_trig=3.013u t_read=5.513u
+.param period_fast=50n n_fast=49 period_slow=500n duty=0.5 t_pause=0
+.param t_wake=0.213u t_trig=1.163u
 .param vtest_level=0.9 test_mode=1
 
 .include channel_frame.inc

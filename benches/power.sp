@@ -1,8 +1,8 @@
 gigue-echo power: power-down current with CLK running, then readout power
 
 .param vdd=1.8 vddd=1.8
-.param period_fast=50n n_fast=170 period_slow=250n
-.param t_wake=3.013u t_trig=6.013u t_read=8.763u
+.param period_fast=50n n_fast=105 period_slow=500n duty=0.5 t_pause=0
+.param t_wake=3.013u t_trig=3.963u
 .param vtest_level=0.9 test_mode=0
 
 .include frame.inc
@@ -11,7 +11,7 @@ gigue-echo power: power-down current with CLK running, then readout power
 
 .control
 save i(vdda) v(vdda)
-tran 1n 19u 0 20n
+tran 1n 18.6u 0 20n
 rusage all
 
 * power-down with the 20 MHz clock running, then two whole cell periods of readout

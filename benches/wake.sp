@@ -1,8 +1,8 @@
 gigue-echo wake-up: power-down release to OUT settled at VREF
 
 .param vdd=1.8 vddd=1.8
-.param period_fast=50n n_fast=1000 period_slow=250n
-.param t_wake=1.013u t_trig=100u t_read=100u
+.param period_fast=50n n_fast=1000 period_slow=500n duty=0.5 t_pause=0
+.param t_wake=1.013u t_trig=100u
 .param vtest_level=0.9 test_mode=0
 
 .include frame.inc
@@ -22,10 +22,9 @@ set wr_singlescale
 save v(pd) v(out) v(xrec.trk)
 * A 10 ns maximum step: the clock's edges every 25 ns set the steps, and the
 * settling time is read at the first time point in the band, so within one
-* step of its true value and never early. At tt on the extracted channel it
-* read 1.6826 us (signoff sim) against 1.6730 us with a 2 ns maximum step (CI
-* run on commit 59b2d46), with a quarter fewer Newton iterations.
-tran 1n 6u 0 10n
+* step of its true value and never early. The run ends 3 us after the
+* release, which leaves over 1 us after the end of the clear.
+tran 1n 4u 0 10n
 rusage all
 wrdata wake.txt v(pd) v(out)
 

@@ -11,7 +11,8 @@ from .waves import emit_all, main, read
 
 def figures(waves, channels=range(replay.CHANNELS)):
     instants = replay.capture_instants(waves)
-    samples = replay.replayed(waves)[:, list(channels)]
+    channels = list(channels)
+    samples = replay.replayed(waves, len(channels))
     sources = [replay.sine(waves, f"vs{channel}", BURST_HZ) for channel in channels]
     delay, gains, _, errors = replay.aperture_fit(sources, instants, samples)
     return {"gain": float(np.min(np.abs(gains))), "fit_error_mv": 1e3 * np.sqrt(np.mean(errors ** 2)), "aperture_ns": 1e9 * delay}

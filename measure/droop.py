@@ -23,10 +23,10 @@ def rise(waves, name, run):
     return edges[0]
 
 
-def first_samples(waves, run):
+def first_samples(waves, run, channels):
     """The strobed samples of the first cells, refusing a run that ends before the last of them."""
     samples = replay.strobed(waves)
-    wanted = CELLS_READ * replay.CHANNELS
+    wanted = CELLS_READ * channels
     if len(samples) < wanted:
         raise MeasureError(f"the {run} run ends at {1e6 * waves['time'][-1]:.4f} us after {len(samples)} of its {wanted} "
                            f"strobes; it must run {1e9 * replay.ADC_DELAY:.0f} ns past the last")
@@ -61,15 +61,17 @@ def shared_part(short, long):
 
 def figures(short, long, channels=range(replay.CHANNELS)):
     """Largest change of the first cells' samples between a short and a long hold."""
+    channels = list(channels)
     shared_part(short, long)
-    before, after = first_samples(short, "short-hold"), first_samples(long, "long-hold")
-    for channel in channels:
+    before = first_samples(short, "short-hold", len(channels))
+    after = first_samples(long, "long-hold", len(channels))
+    for slot, channel in enumerate(channels):
         source = float(np.mean(column(short, f"vs{channel}")))
-        checks.level(channel, float(np.mean(before[channel::replay.CHANNELS])), source)
-    index = np.array([cell * replay.CHANNELS + channel for cell in range(CELLS_READ) for channel in channels])
-    change = after[index] - before[index]
+        checks.level(channel, float(np.mean(before[slot::len(channels)])), source)
+    change = after - before
     worst = int(np.argmax(np.abs(change)))
-    return {"hold_mv": 1e3 * abs(change[worst]), "signed_mv": 1e3 * change[worst], "channel": int(index[worst] % replay.CHANNELS)}
+    return {"hold_mv": 1e3 * abs(change[worst]), "signed_mv": 1e3 * change[worst],
+            "channel": channels[worst % len(channels)], "cell": worst // len(channels)}
 
 
 def run(folder, channels):

@@ -19,12 +19,13 @@ def inl_percent(source, replay_values):
 
 def figures(waves, channels=range(replay.CHANNELS)):
     instants = replay.capture_instants(waves)
-    samples = replay.replayed(waves)
+    channels = list(channels)
+    samples = replay.replayed(waves, len(channels))
     result = {}
-    for channel in channels:
+    for slot, channel in enumerate(channels):
         source = at(waves["time"], column(waves, f"vs{channel}"), instants)
-        checks.gain(channel, replay.line_fit(source, samples[:, channel])[0])
-        result[f"inl_ch{channel}_pct"] = inl_percent(source, samples[:, channel])
+        checks.gain(channel, replay.line_fit(source, samples[:, slot])[0])
+        result[f"inl_ch{channel}_pct"] = inl_percent(source, samples[:, slot])
     result["inl_pct"] = max(result.values())
     return result
 

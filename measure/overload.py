@@ -62,11 +62,11 @@ def same_frame(reference, overloaded, start, run):
 def samples(waves, run):
     """Channel 0's 32 replayed samples, refusing a run that ends before its last strobe."""
     strobed = replay.strobed(waves)
-    wanted = replay.CELLS * replay.CHANNELS
+    wanted = replay.CELLS
     if len(strobed) < wanted:
         raise MeasureError(f"the {run} run ends at {1e6 * waves['time'][-1]:.4f} us after {len(strobed)} of its "
                            f"{wanted} strobes; it must run {1e9 * replay.ADC_DELAY:.0f} ns past the last")
-    return replay.replayed(waves)[:, CHANNEL]
+    return replay.replayed(waves, 1)[:, 0]
 
 
 def figures(reference, overloads):

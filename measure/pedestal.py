@@ -24,11 +24,12 @@ def worst(per_channel, key):
 
 
 def figures(waves, channels=range(replay.CHANNELS)):
-    samples = replay.replayed(waves)
+    channels = list(channels)
+    samples = replay.replayed(waves, len(channels))
     level = float(np.mean(at(waves["time"], column(waves, "vtest"), waves["time"][-1:])))
-    for channel in channels:
-        checks.level(channel, float(np.mean(samples[:, channel])), level)
-    per_channel = [channel_figures(samples[:, channel] - level) for channel in channels]
+    for slot, channel in enumerate(channels):
+        checks.level(channel, float(np.mean(samples[:, slot])), level)
+    per_channel = [channel_figures(samples[:, slot] - level) for slot in range(len(channels))]
     result = {
         "spread_mv": 1e3 * worst(per_channel, "spread"),
         "odd_even_mv": 1e3 * worst(per_channel, "odd_even"),

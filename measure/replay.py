@@ -47,12 +47,13 @@ def strobed(waves, delay=ADC_DELAY):
     return at(time, out, strobes + delay)
 
 
-def replayed(waves, delay=ADC_DELAY):
-    """A whole frame's samples as an array [cell, channel]."""
+def replayed(waves, channels=CHANNELS, delay=ADC_DELAY):
+    """A whole frame's samples as an array [cell, channel], for a frame that reads channels slots a cell."""
     samples = strobed(waves, delay)
-    if len(samples) != CELLS * CHANNELS:
-        raise MeasureError(f"{len(samples)} VALID strobes where a frame has {CELLS * CHANNELS}")
-    return samples.reshape(CELLS, CHANNELS)
+    if len(samples) != CELLS * channels:
+        raise MeasureError(f"{len(samples)} VALID strobes where a frame of {channels} "
+                           f"channel{'s' if channels > 1 else ''} has {CELLS * channels}")
+    return samples.reshape(CELLS, channels)
 
 
 def sine(waves, name, hertz, tolerance=1e-3):

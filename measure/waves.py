@@ -15,10 +15,10 @@ class MeasureError(Exception):
 
 
 def arguments():
-    """The run folder (SIGNOFF_DIR under signoff, else the argument or here) and the channels to judge."""
+    """The run folder (SIGNOFF_DIR under signoff, else the argument or here) and the channels that the frame reads."""
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--channels", default="0,1,2,3", help="channels that carry a signal, e.g. 0")
+    parser.add_argument("--channels", default="0,1,2,3", help="channels that the frame reads, in order, e.g. 0")
     options = parser.parse_args()
     return Path(options.folder), [int(word) for word in options.channels.split(",")]
 

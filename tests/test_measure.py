@@ -291,15 +291,15 @@ def test_output_slower_than_the_run_fails():
 # Droop
 # ---------------------------------------------------------------------------
 
-def droop_frame(values, hold=0.0, source=0.9):
-    """The first eight strobes of a frame replay values, the rest VREF, with every input at source."""
-    sources = {f"vs{channel}": lambda time: np.full_like(time, source) for channel in range(4)}
-    padded = np.concatenate([values, np.full(128 - len(values), 0.65)])
-    return frames.frame(padded.reshape(32, 4), sources, hold=hold)
+def droop_frame(values, hold=0.0, source=0.9, channels=4):
+    """The first strobes of a frame replay values, the rest VREF, with every input at source."""
+    sources = {f"vs{channel}": lambda time: np.full_like(time, source) for channel in range(channels)}
+    padded = np.concatenate([values, np.full(32 * channels - len(values), 0.65)])
+    return frames.frame(padded.reshape(32, channels), sources, hold=hold)
 
 
-def droop_pair(before, after, source=0.9):
-    return droop_frame(before, source=source), droop_frame(after, droop.ADDED_HOLD, source)
+def droop_pair(before, after, source=0.9, channels=4):
+    return droop_frame(before, source=source, channels=channels), droop_frame(after, droop.ADDED_HOLD, source, channels)
 
 
 def cut(waves, end):
@@ -318,7 +318,7 @@ def test_droop_is_the_largest_change_of_either_sign():
 def test_run_cut_before_its_last_strobe_fails():
     short, long = droop_pair(np.full(8, 0.9), np.full(8, 0.9))
     short = cut(short, frames.strobes()[7] + 10e-9)
-    with pytest.raises(MeasureError, match="short-hold run ends at 12.5100 us after 7 of its 8 strobes"):
+    with pytest.raises(MeasureError, match="short-hold run ends at 13.0100 us after 7 of its 8 strobes"):
         droop.figures(short, long)
 
 
@@ -388,20 +388,33 @@ def test_droop_deck_links_its_library(tmp_path):
 # One channel of four
 # ---------------------------------------------------------------------------
 
-def test_one_channel_bench_judges_channel_zero_alone():
-    # channel 0 carries a 2 mV odd/even step, the absent channels read VREF
-    values = np.full((32, 4), 0.65)
-    values[:, 0] = 0.9 + 1e-3 * pedestal_table()[:, 0]
+def test_one_channel_frame_judges_channel_zero_alone():
+    # a one-channel frame reads 32 samples, and channel 0 carries a 2 mV odd/even step
+    values = 0.9 + 1e-3 * pedestal_table()[:, :1]
     result = pedestal.figures(frames.frame(values, {"vtest": lambda time: np.full_like(time, 0.9)}), [0])
     assert result["odd_even_mv"] == pytest.approx(2.0, abs=1e-6)
     assert set(result) == {"spread_mv", "odd_even_mv", "end_cells_mv", "mean_ch0_mv"}
 
 
-def test_droop_of_one_channel_skips_the_other_slots():
-    before = np.full(8, 0.9)
-    after = before + np.array([0.001, 0.009, 0.009, 0.009, -0.002, 0.009, 0.009, 0.009])
-    result = droop.figures(*droop_pair(before, after), [0])
-    assert result["signed_mv"] == pytest.approx(-2.0, abs=1e-6)
+def test_four_channel_frame_fails_a_one_channel_measurement():
+    values = 0.9 + 1e-3 * pedestal_table()
+    with pytest.raises(MeasureError, match="128 VALID strobes where a frame of 1 channel has 32"):
+        pedestal.figures(frames.frame(values, {"vtest": lambda time: np.full_like(time, 0.9)}), [0])
+
+
+def test_one_channel_frame_fails_a_four_channel_measurement():
+    values = np.column_stack([burst_values()[:, 0]])
+    with pytest.raises(MeasureError, match="32 VALID strobes where a frame of 4 channels has 128"):
+        burst.figures(frames.frame(values, SOURCES))
+
+
+def test_droop_of_one_channel_is_the_worst_of_its_first_cells():
+    # cells 0 and 1 of channel 0 alone; the third strobe is cell 2 and is not read
+    before = np.full(3, 0.9)
+    for change, expected in (([0.001, -0.002, 0.009], -2.0), ([-0.0015, 0.0005, -0.009], -1.5)):
+        result = droop.figures(*droop_pair(before, before + np.array(change), channels=1), [0])
+        assert result["signed_mv"] == pytest.approx(expected, abs=1e-6)
+        assert result["channel"] == 0
 
 
 def test_burst_refuses_a_channel_subset(tmp_path):

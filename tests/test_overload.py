@@ -32,8 +32,8 @@ def source(level=None):
 
 
 def frame(level=None, change=None, replay=lambda values: values):
-    """One frame of channel 0 replaying its input at each cell's edge, the other slots at VREF."""
-    values = np.full((32, 4), 0.65)
+    """One frame of channel 0 alone replaying its input at each cell's edge."""
+    values = np.zeros((32, 1))
     values[:, 0] = replay(ramp(frames.capture_edges()))
     if change is not None:
         values[:, 0] += change
@@ -79,14 +79,14 @@ def test_dead_inverted_or_halved_channel_fails(replay):
 
 
 def test_run_cut_before_its_last_strobe_fails():
-    short = cut(frame(0.0), frames.strobes()[-1] + 10e-9)
-    with pytest.raises(MeasureError, match="low run ends at .* after 127 of its 128 strobes"):
+    short = cut(frame(0.0), frames.strobes(channels=1)[-1] + 10e-9)
+    with pytest.raises(MeasureError, match="low run ends at .* after 31 of its 32 strobes"):
         overload.figures(frame(), {"low": short})
 
 
 def test_reference_cut_before_its_last_strobe_fails():
     with pytest.raises(MeasureError, match="reference run ends"):
-        overload.figures(cut(frame(), frames.strobes()[-1] + 10e-9), {"low": frame(0.0)})
+        overload.figures(cut(frame(), frames.strobes(channels=1)[-1] + 10e-9), {"low": frame(0.0)})
 
 
 def test_runs_that_disagree_before_the_overload_fail():

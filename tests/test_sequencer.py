@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import importlib.util
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -25,3 +26,14 @@ def test_smoke_frame_edges(case, tmp_path):
                              "--keep", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-2000:]
+
+
+def test_clear_bench_follows_the_sequencer():
+    # benches/clear.sp drives the clear from sources, so its CLR edges must be the sequencer's
+    source = (ROOT / "logic" / "sca_seq.sv").read_text()
+    deck = (ROOT / "benches" / "clear.sp").read_text()
+    counts = {name: int(re.search(rf"localparam logic \[9:0\] {name}\s*=\s*10'd(\d+);", source)[1])
+              for name in ("CLR_RISE", "CLR_FALL")}
+    bench = re.search(r"^\.param clear_on=(\d+) clear_off=(\d+)$", deck, re.M)
+    assert bench, "benches/clear.sp has no '.param clear_on=N clear_off=N' line"
+    assert (int(bench[1]), int(bench[2])) == (counts["CLR_RISE"], counts["CLR_FALL"])
