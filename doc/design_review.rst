@@ -32,7 +32,7 @@ that work and stands in the pending list (signoff/pending).
      - serious
      - The sequencer holds after capture (HOLD high). The host changes CLK
        and then raises READ.
-     - Burst bench changes CLK from 20 MHz to 4 MHz during HOLD. The logic
+     - Burst bench changes CLK from 20 MHz to 2 MHz during HOLD. The logic
        bench (READ before and after the change, TRIG in readout) is pending.
    * - DR-3
      - Cell 31 samples on the edge on which S1 and S2 open, so the winner
@@ -45,8 +45,9 @@ that work and stands in the pending list (signoff/pending).
      - The ADC samples channel 3 on the edge that starts the next reset and
        moves the multiplexer, so 32 of 128 samples are corrupted.
      - serious
-     - Every readout transition lies half a CLK period or more from the ADC's
-       sampling edge, with per-channel resets and read windows.
+     - Every readout transition lies 225 ns or more (half a 2 MHz period at
+       45 % duty) from the ADC's sampling edge, with per-channel resets and
+       read windows.
      - Burst bench reads OUT 20 ns after each sampling edge.
    * - DR-5
      - A cell holding 1.2 V while VIN undershoots to 0.2 V goes below ground
@@ -103,11 +104,12 @@ that work and stands in the pending list (signoff/pending).
    * - DR-12
      - Reset noise counted as kT/C of the summing node alone.
      - minor
-     - Noise budget raised to 430 uV at tt and 460 uV at ss_hot.
-     - Noise bench on the extracted channel. The summing-node capacitance is
-       measured in the deck (cp_ff) and sets the readout noise gain, and the
-       reset term is the summing node's own integrated noise with the reset
-       closed.
+     - Noise budget raised to 430 uV at tt and 460 uV at ss_hot. This line
+       still added the frozen reset noise at weight 1, which NR-1 corrects.
+     - Noise bench on the extracted channel. The summing-node capacitance
+       (cp_ff) and the cell's capacitance at the corner (cell_ff) are
+       measured in the deck, and the reset term is the summing node's
+       integrated noise with the reset closed, weighted by Cp/C (NR-1).
 
 2 Findings of the second review
 -------------------------------
@@ -250,3 +252,101 @@ The findings below were each fixed or given a run.
      - amp_gap bench at every corner on the extracted channel; the notes
        "Reset switch pfet charge in the readout gap" and "Readout-gap drift
        on the drawn channel".
+
+4 Findings of the review of the drawn channel and the readout change
+--------------------------------------------------------------------
+
+The drawn channel's netlists, benches and extraction were read, and the
+change of the readout to a 2 MHz clock was worked through before it was
+built. The findings below were fixed or given a run. NR-3 to NR-6 belong to
+the noise redesign that follows and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NR-1
+     - The noise estimate added the summing node's reset noise at weight 1.
+       Frozen on Cp when S3 opens, it reaches OUT multiplied by Cp/C.
+     - serious
+     - The reset term is weighted by Cp over the cell's capacitance at the
+       corner, both measured in the deck.
+     - Noise bench at tt and ss_hot, each term printed (reset_refl_uv,
+       reset_uv, cp_ff, cell_ff).
+   * - NR-2
+     - The readout noise was scaled from the reset configuration and
+       integrated from 10 kHz only.
+     - serious
+     - A direct .noise of the readout configuration (cell 0 in feedback,
+       reset open), integrated from 1 Hz to 10 GHz. The low-frequency part
+       that the reset and the sample share is taken off through its
+       transfer, for the channel's own generators only.
+     - Noise bench (readout_uv, correlated_uv); pytest of the integration
+       in tests/test_noise.py.
+   * - NR-3
+     - The overload rows run at ff_hot only, while the clamp holds the
+       plate line lowest at ss.
+     - minor
+     - Overload rows at tt, ss_hot and ff_hot, with the clamp mended only
+       if they miss. Not done yet.
+     - Pending (overload_corners).
+   * - NR-4
+     - Both clamps are off in TEST frames but source 1 uA into VREF in
+       normal capture, so the correction table carries an offset.
+     - serious
+     - Clamps gated by the capture window, or the replica's current
+       returned away from VREF. Not done yet.
+     - Pending (clamp_test_offset).
+   * - NR-5
+     - The extraction gives S3's dummy the sum of every n-diffusion area on
+       REFL, so REFL's junctions are counted twice.
+     - minor
+     - The reducer drops the doubled area. Not done yet.
+     - Pending (refl_junction_double).
+   * - NR-6
+     - The droop and pedestal benches hold their input through readout, so
+       a channel that replays its live input passes.
+     - minor
+     - Each input moves to another level after capture. Not done yet.
+     - Pending (live_input_check).
+   * - AR-1
+     - The first budget of the readout change (burst within 45 minutes a
+       corner) could not hold, and the 150 us droop hold with the clock
+       running cost 8 minutes.
+     - serious
+     - Readout on a 2 MHz clock with the logic on 9 of the 16 edges of a
+       cell period. Benches trigger as soon as the sequencer arms and change
+       the clock when the capture ends. The droop bench stops CLK through
+       its added hold.
+     - The note "Frame bench run time" (counters before and after); the CI
+       time in the README.
+   * - AR-2
+     - READ is sampled on rising CLK edges only, so a 400 ns READ at 2 MHz
+       can fall between two edges and readout never starts.
+     - serious
+     - TRIG and READ stay high for one period of the clock in use plus
+       100 ns. The benches hold READ for 700 ns.
+     - Sequencer edge test: a 600 ns READ rising in the high and in the low
+       phase of CLK, for both builds; every frame bench.
+   * - AR-3
+     - The 250 ns rule holds only at 50 % duty. At 45 % the multiplexer
+       moves 225 ns after the ADC edge.
+     - minor
+     - The readout clock runs at 45 to 55 % duty, and the rule is 225 ns at
+       that duty.
+     - Pin table; sequencer edge test at 45 % and 55 %; one burst run at
+       45 % duty outside CI (README).
+   * - AR-4
+     - A read-window delay after the write gate would turn the cells off
+       after S2 opens at the end of the clear.
+     - minor
+     - The delay (two slow inverters, 1.1 to 1.9 ns) acts on RDW before it
+       meets CLR.
+     - Wake bench at every corner; amp_gap bench prints the delay's margin
+       over S3's turn-off (connect_margin_ns) and the next cell's enable
+       while its latch changes (enable_glitch_v) at every corner.
