@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasureError, emit_all, main
+from .waves import MeasureError, emit_all, main, read
 
 BOLTZMANN = 1.380649e-23
 CHANNEL = "xch"
@@ -48,33 +48,12 @@ FLATNESS = 0.1
 
 def read_spectra(path):
     """A noise plot from wrdata with wr_vecnames and wr_singlescale set, as (frequency, {name: V/rtHz})."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text(errors="replace").split("\n")
-    names = lines[0].split()
-    if len(names) < 2 or names[0] != "frequency":
-        raise MeasureError(f"{path}: the first line names no frequency column")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} columns where the header has {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: a value is not a number") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path} holds no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data < 0):
-        raise MeasureError(f"{path} holds a value that is not a finite density")
-    frequency = data[:, 0]
+    spectra = read(path, "frequency")
+    frequency = spectra.pop("frequency")
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency does not rise")
-    spectra = {name: data[:, index] for index, name in enumerate(names) if index > 0 and name != "frequency"}
+    if any(np.any(density < 0) for density in spectra.values()):
+        raise MeasureError(f"{path} holds a value that is not a finite density")
     if "onoise_spectrum" not in spectra:
         raise MeasureError(f"{path} has no onoise_spectrum")
     return frequency, spectra

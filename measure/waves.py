@@ -23,15 +23,19 @@ def arguments():
     return Path(options.folder), [int(word) for word in options.channels.split(",")]
 
 
-def read(path):
-    """A file from ngspice's wrdata with wr_vecnames and wr_singlescale set, as {name: array}."""
+def read(path, scale="time"):
+    """A file from ngspice's wrdata with wr_vecnames and wr_singlescale set, as {name: array}.
+
+    scale names the first column, time for a transient and frequency for a
+    noise or AC plot.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = path.read_text(errors="replace").split("\n")
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise MeasureError(f"{path}: the first line names no time column")
+    if len(names) < 2 or names[0] != scale:
+        raise MeasureError(f"{path}: the first line names no {scale} column")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -49,7 +53,7 @@ def read(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 

@@ -180,7 +180,7 @@ def test_garbled_spectrum_fails(tmp_path):
     with pytest.raises(MeasureError, match="columns"):
         noise.read_spectra(path)
     path.write_text("\n".join([lines[0], lines[3], lines[2]] + lines[4:]))
-    with pytest.raises(MeasureError, match="does not rise"):
+    with pytest.raises(MeasureError, match="frequency runs backwards"):
         noise.read_spectra(path)
 
 

@@ -350,3 +350,55 @@ minutes and passed. The burst took 84 to 88 minutes of CPU a corner (100 to
 step). Eight runs on eight cores slow each other: a linearity frame that took
 624 s beside two other runs took 910 to 1,030 s in CI. The plan's budgets stay
 missed.
+
+Readout on a 2 MHz clock
+------------------------
+
+The time points of the readout are set by its clock edges, so the readout
+was moved to a 2 MHz clock whose both edges the sequencer uses, with its
+events on a 250 ns grid and the logic moving on 9 of the 16 edges of a cell
+period. The one-channel benches use a build of the sequencer with one
+channel, which reads 32 samples in 32 us. The benches trigger as soon as the
+sequencer arms and change the clock one period after the capture ends, and
+the clear is 17 periods long instead of 32.
+
+The counters below come from copies of the burst deck at tt, run through
+`signoff sim` in one ngspice thread each (the landed design on commit
+b19dcb8 against this change), once cut at the first readout event and once
+20 us later. The readout's figures are the differences. Two to seven other
+runs shared the machine, so the iteration and time-point counts are the
+figures to compare, not the seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole recorder at tt
+     - 4 MHz readout (b19dcb8)
+     - 2 MHz readout
+   * - part before readout (simulated time)
+     - 7.25 us
+     - 4.70 us
+   * - its accepted time points / iterations
+     - 5,085 / 20,766
+     - 3,256 / 14,517
+   * - readout, 20 us: accepted time points / iterations
+     - 3,779 / 15,672
+     - 1,982 / 8,260
+   * - accepted time points a simulated microsecond of readout
+     - 189
+     - 99
+   * - with the rejected points
+     - 213
+     - 112
+   * - analysis time of the 20 us of readout (s)
+     - 320
+     - 142
+
+The readout takes 99 accepted time points a simulated microsecond against
+the budget of 110 and the aim of 90. The part before readout holds 0.94 us
+of wake-up and clear and 1.30 us of capture and hold on the 20 MHz clock,
+then 2.25 us of the readout clock before the first readout event. The cut
+copies raised READ just before the first edge of the readout clock. The
+benches now raise it one readout period later, so that OUT has settled from
+S4's closing before READ (the droop bench compares its two frames up to
+there), which adds 0.5 us of readout clock and about 35 time points.
