@@ -402,3 +402,11 @@ copies raised READ just before the first edge of the readout clock. The
 benches now raise it one readout period later, so that OUT has settled from
 S4's closing before READ (the droop bench compares its two frames up to
 there), which adds 0.5 us of readout clock and about 35 time points.
+
+The CI run on commit 93cf70c, the first on the 2 MHz readout, took 30 minutes
+(1,809 s) and passed, with eight runs on the eight cores. The burst took 25.1
+to 27.0 minutes of CPU a corner against its budget of 50, the one-channel
+frames 2.1 to 3.2 minutes against 6, the wake bench 3.5 to 4.1 and the power
+bench 9.7. Every budget of the plan holds, and the readout's 99 time points a
+microsecond miss only the aim of 90.
+

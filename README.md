@@ -25,73 +25,88 @@ Each cell switch sits on the reference side of its capacitor. During capture the
 
 ## 2 Results
 
-The channel (sca_channel) is drawn. The recorder's benches simulate a reduced copy of its extracted layout (capacitance only), written by `layout/reduce_extraction.py`: the fingers of each device are one instance, couplings to VDDA and couplings below 1 fF between two nets that a gate drives are moved to VSS, and every coupling into a held or high-impedance net is kept as drawn. The drawn channel's own configuration simulates Magic's extraction as it is. The bias cell, the multiplexer, the buffer and the sequencer's input and output gates are simulated from their schematics with estimated wire loads. No figure comes from a model. The figures were made by `.ci/run` on a clean clone of commit 7f87afa with an empty HOME (the CI run), which took 111 minutes and passed: the drawn channel's configuration ended SIGNOFF PASS and the recorder's SIGNOFF OPEN, every row with a bench met and the open items those of `signoff/pending`. The table gives each row's figure at the typical corner (tt, 1.8 V, 27 C) and its worst figure over the corners at which the row is judged.
+The channel (sca_channel) is drawn. The recorder's benches simulate a reduced copy of its extracted layout (capacitance only), written by `layout/reduce_extraction.py`: the fingers of each device are one instance, couplings to VDDA and couplings below 1 fF between two nets that a gate drives are moved to VSS, and every coupling into a held or high-impedance net is kept as drawn. The drawn channel's own configuration simulates Magic's extraction as it is. The bias cell, the multiplexer, the buffer and the sequencer's input and output gates are simulated from their schematics with estimated wire loads. No figure comes from a model. The figures were made by `.ci/run` on a clean clone of commit 93cf70c with an empty HOME (the CI run), which took 30 minutes and passed: the drawn channel's configuration ended SIGNOFF PASS and the recorder's SIGNOFF OPEN, with every open item one of `signoff/pending`. The table gives each row's figure at the typical corner (tt, 1.8 V, 27 C) and its worst figure over the corners at which the row is judged.
 
 | Row | Limit | Figure at tt | Worst figure (corner) | Source |
 |---|---|---|---|---|
-| replay_typical (burst.fit_error_mv) | at most 3.0 mV | 0.255 mV | | reduced extraction, four channels |
-| replay_corners (burst.fit_error_mv) | at most 6.0 mV | 0.255 mV | 0.549 mV (ss_cold) | reduced extraction, four channels |
-| nonlinearity (linearity.inl_pct) | at most 1 % | 0.087 % | 0.213 % (ss_cold) | reduced extraction, channel 0 |
-| pedestal_spread (pedestal.spread_mv) | at most 4 mV, 8 mismatch samples | 0.204 mV (worst sample) | | reduced extraction, channel 0 |
-| odd_even (pedestal.odd_even_mv), stretch | at most 1 mV, 8 mismatch samples | 0.191 mV (worst sample) | | reduced extraction, channel 0 |
+| replay_typical (burst.fit_error_mv) | at most 3.0 mV | 0.272 mV | | reduced extraction, four channels |
+| replay_corners (burst.fit_error_mv) | at most 6.0 mV | 0.272 mV | 0.602 mV (ss_cold) | reduced extraction, four channels |
+| nonlinearity (linearity.inl_pct) | at most 1 % | 0.046 % | 0.145 % (ss_cold) | reduced extraction, channel 0 |
+| pedestal_spread (pedestal.spread_mv) | at most 4 mV, 8 mismatch samples | 0.165 mV (worst sample) | | reduced extraction, channel 0 |
+| odd_even (pedestal.odd_even_mv), stretch | at most 1 mV, 8 mismatch samples | 0.211 mV (worst sample) | | reduced extraction, channel 0 |
 | droop (droop.hold_mv) | at most 15 mV, ff_hot | | 2.17 mV (ff_hot) | reduced extraction, channel 0 |
-| wake_up (wake.settle_us) | at most 2 us | 1.683 us | 1.684 us (ss_cold) | reduced extraction, four channels |
-| noise (noise.total_mv) | at most 0.6 mV | 0.516 mV | 0.537 mV (ss_hot) | reduced extraction, channel 0, estimate from .noise plus kT/C |
+| wake_up (wake.settle_us) | at most 2 us | 0.933 us | 0.934 us (ss_cold) | reduced extraction, four channels |
+| noise (noise.total_mv) | at most 0.6 mV | **0.610 mV, missed** | 0.610 mV (tt), 0.592 mV at ss_hot | reduced extraction, channel 0, estimate from .noise plus kT/C |
 | readout_power (power.readout_mw) | at most 1.6 mW | 0.663 mW | | reduced extraction, four channels |
 | powerdown_current (power.pd_ua) | at most 1 uA | 0.077 uA | | reduced extraction, four channels, CLK at 20 MHz |
-| capture_80 (capture80.gain), stretch | at least 0.8 | 0.988 | 0.825 (ss_cold) | reduced extraction, channel 0 |
+| capture_80 (capture80.gain), stretch | at least 0.8 | 0.987 | 0.820 (ss_cold) | reduced extraction, channel 0 |
 | amp_stability (amp_loop.phase_margin_deg) | at least 60 deg | 86.9 deg | 82.9 deg (ss_cold) | schematic amplifier with extracted line loads |
 | buffer_stability (buffer_loop.phase_margin_deg) | at least 60 deg | 73.0 deg | 71.3 deg (ff_hot) | schematic |
 | bias_startup (bias_startup.start_us) | at most 2 us | 0.060 us | 0.089 us (ss_hot) | schematic |
-| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | 1.54 mV | 1.97 mV (fs) | reduced extraction |
+| amp_gap_drift (amp_gap.drift_mv), own row | at most 5 mV | 0.94 mV | 1.02 mV (ss_cold) | reduced extraction |
+| clear_settle (clear.settle_ns), own row | at most 350 ns | 73 ns | 301 ns (ss_hot) | reduced extraction |
 | buffer_sweep_nonlinearity (buffer_sweep.inl_pct), own row | at most 0.1 % | 0.0025 % | 0.0089 % (ss_hot) | schematic |
 | buffer_sweep_loop_gain (buffer_sweep.loop_gain_db), own row | at least 42 dB | 71.7 dB | 60.0 dB (ss_hot) | schematic |
-| overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | 0.287 mV (ff_hot) | reduced extraction, channel 0 |
-| overload_high_shift (overload.high_shift_mv), own row | at most 1 mV, ff_hot | | 0.439 mV (ff_hot) | reduced extraction, channel 0 |
-| replay_odd_even (channel_replay.odd_even_mv), drawn channel | within 1 mV | 0.044 mV | -0.191 mV (ff_hot) | Magic's extraction |
-| replay_error (channel_replay.error_mv), drawn channel | within 25 mV | -13.8 mV | -19.6 mV (ff_hot) | Magic's extraction |
+| overload_low_shift (overload.low_shift_mv), own row | at most 1 mV, ff_hot | | 0.302 mV (ff_hot) | reduced extraction, channel 0 |
+| overload_high_shift (overload.high_shift_mv), own row | at most 1 mV, ff_hot | | 0.437 mV (ff_hot) | reduced extraction, channel 0 |
+| replay_odd_even (channel_replay.odd_even_mv), drawn channel | within 1 mV | -0.221 mV | 0.250 mV (ff_hot) | Magic's extraction |
+| replay_error (channel_replay.error_mv), drawn channel | within 25 mV | -13.7 mV | -19.9 mV (ff_hot) | Magic's extraction |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | |
 
-Against the previous CI run (commit 59b2d46, Magic's extraction in every bench), the reduced netlist moved the nonlinearity at ss_cold from 0.288 to 0.213 % and at tt from 0.076 to 0.087 %, the burst's worst corner from 0.526 to 0.549 mV, and the readout-gap drift at fs from 1.91 to 1.97 mV. The note "Frame bench run time" gives the reduction's error at tt against Magic's extraction.
+The noise row is missed once its estimate is counted whole (section 2.1) and stands in `signoff/pending`. The previous CI run (commit 7f87afa, 4 MHz readout) gave 0.516 mV at tt with the summing node's reset noise at weight 1 and the readout noise scaled from the reset configuration.
 
-The burst replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.242 mV rms on the even cells and 0.267 mV on the odd ones at tt, channel gains of 0.985 to 0.990 over the corners, and an aperture delay of 0.17 ns common to the recorder at tt. Channel 0, which has the shortest settling before its sample (DR-11), is compared with channels 1 to 3 below (CI run).
+The burst replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.255 mV rms on the even cells and 0.289 mV on the odd ones at tt, channel gains of 0.985 to 0.990 over the corners, and an aperture delay of 0.19 ns common to the recorder at tt. Channel 0, which has the shortest settling before its sample (DR-11), is compared with channels 1 to 3 below (CI run). A burst run at tt with the readout clock at 45 % duty, outside CI (`signoff sim` with `--at duty=0.45`, AR-3), gave 0.275 mV against 0.274 mV at 50 % in a run beside it.
 
 | Corner | Channel 0 (mV rms) | Channels 1 to 3 (mV rms) | Aperture delay (ns) |
 |---|---|---|---|
-| tt | 0.236 | 0.245 to 0.274 | 0.17 |
-| ss_cold | 0.577 | 0.487 to 0.569 | -0.81 |
-| ss_hot | 0.402 | 0.344 to 0.370 | -0.88 |
-| ff_hot | 0.189 | 0.261 to 0.311 | 0.23 |
-| fs | 0.260 | 0.232 to 0.259 | 0.07 |
+| tt | 0.263 | 0.268 to 0.282 | 0.19 |
+| ss_cold | 0.544 | 0.601 to 0.651 | -0.75 |
+| ss_hot | 0.381 | 0.298 to 0.439 | -0.84 |
+| ff_hot | 0.298 | 0.219 to 0.305 | 0.28 |
+| fs | 0.244 | 0.215 to 0.295 | 0.09 |
 
-The pedestal figures are the worst of the eight mismatch samples at tt. The noise estimate is the root sum of kT/C of a 200 fF cell, the summing node's integrated noise with the reset closed, and the replay path's noise at OUT raised by the readout noise gain, which the bench takes from the summing-node capacitance that it measures. Where the table gives no figure at tt, the report of the CI run gave only the worst corner and the range.
+The pedestal figures are the worst of the eight mismatch samples at tt. Where the table gives no figure at tt, the row is judged at one other corner alone.
 
-### 2.1 Drawn channel
+### 2.1 Noise estimate
 
-The channel is drawn by `layout/sca_channel.py` with gdstk alone, 816 um by 51.2 um. In the CI run the drawn channel had no DRC error in the kit's KLayout deck or in Magic's rules, matched its schematic in netgen (535 devices and 269 nets), and carried 3,315 fF of extracted wiring. The summing node (REFL) carries 238 fF of wiring, most of it to the ground shields that keep the plate line and the idle top plates off it, so a stored 1.2 V replays 9.3 to 19.6 mV low over tt, ss_cold and ff_hot (11.1 mV at tt on the schematic). The noise bench measures the summing node's whole capacitance in its deck, 363 fF at tt, and takes the readout noise gain from it. The floorplan, matching and extracted wiring are in `doc/layout.rst`, and the plot below is made by `layout/plot.py`.
+The noise bench simulates channel 0 with its multiplexer and buffer on the reduced extraction. When S3 opens, the summing node's noise is frozen as charge on its capacitance Cp, and when the cell C connects, that charge reaches OUT multiplied by Cp/C, while the amplifier's noise in readout is raised by 1 + Cp/C. The bench measures Cp and C at the corner, takes the reset term from a .noise of the summing node with S3 closed and the readout term from a direct .noise of the readout configuration (cell 0 in the feedback path, S3 open, OUT through the multiplexer and buffer), integrates both from 1 Hz to 10 GHz, and takes off the low-frequency part that the reset and the sample share, for the channel's own generators alone, with channel 3's 3.5 us from reset release to sample. The terms of the CI run are listed below, in uV rms at OUT.
+
+| Term | tt | ss_hot |
+|---|---|---|
+| summing-node capacitance Cp / cell C (fF) | 362 / 231 | 375 / 262 |
+| kT/C of the cell | 134 | 134 |
+| reset noise at the summing node | 264 | 276 |
+| reset noise at OUT, times Cp/C | 414 | 394 |
+| readout path, direct .noise | 503 | 491 |
+| correlated part removed | 265 | 253 |
+| total | 610 | 592 |
+
+### 2.2 Drawn channel
+
+The channel is drawn by `layout/sca_channel.py` with gdstk alone, 825 um by 49.7 um. In the CI run the drawn channel had no DRC error in the kit's KLayout deck or in Magic's rules, matched its schematic in netgen (491 devices and 48 ports), and carried 3,334 fF of extracted wiring. The read window passes two slow inverters in the channel before it meets CLR in the write gate, 1.3 ns at tt and 1.1 to 1.9 ns over the corners, so a cell connects 1.9 to 3.8 ns after S3 has opened (amp_gap bench, `connect_margin_ns`), and the next cell's enable stays below 1 mV while its latch takes the new SEL (`enable_glitch_v`, 0.65 mV at fs). The summing node (REFL) carries 238 fF of wiring, most of it to the ground shields that keep the plate line and the idle top plates off it, so a stored 1.2 V replays 9.2 to 19.9 mV low over tt, ss_cold and ff_hot. The floorplan, matching and extracted wiring are in `doc/layout.rst`, and the plot below is made by `layout/plot.py`.
 
 ![sca_channel layout](doc/sca_channel_layout.png)
 
-### 2.2 Crossed corners
+### 2.3 Crossed corners
 
-Each block's shortest benches were run once outside CI at four crossed corners by `make crossed`: ss at 0 C and 1.62 V with low resistors and capacitors, ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high resistors and capacitors. The last run, after the CI run on commit 7f87afa and with the reduced netlist of the drawn channel (linearity, amp_loop, amp_gap, wake, noise, bias_startup, buffer_loop and buffer_sweep, eight runs at a time, 13 minutes), met every row at every crossed corner, and its figures are in `doc/crossed_corners.rst`, which `corners/crossed.py` generated. The least margins there were the buffer's loop gain at ff_hot_lv (48.2 dB against 42 dB), the noise estimate at ff_hot_lv (0.559 mV against 0.6 mV, a corner at which the noise row is not locked) and the wake-up time at ss_cold_rclow (1.764 us against 2 us). The readout-gap drift was 1.19 to 1.91 mV and the nonlinearity 0.100 to 0.126 %.
+Each block's shortest benches were run once outside CI at four crossed corners by `make crossed`: ss at 0 C and 1.62 V with low resistors and capacitors, ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high resistors and capacitors. The last run, on the design of the CI run (linearity, amp_loop, amp_gap, wake, noise, bias_startup, buffer_loop and buffer_sweep, three runs at a time, 10 minutes), is kept in `doc/crossed_corners.rst`. Every row was met at every crossed corner except the noise estimate, which misses at the two corners with low capacitors, where the cell is 202 fF: 0.658 mV at ss_cold_rclow and 0.694 mV at ff_hot_lv. The locked corners stay as they are, and the miss is listed in `signoff/pending` for the noise redesign. The least margins of the other rows were the buffer's loop gain at ff_hot_lv (48.2 dB against 42 dB) and the wake-up time at ss_cold_rclow (0.964 us against 2 us). The nonlinearity was 0.092 to 0.159 % and the readout-gap drift 0.73 to 1.15 mV.
 
-### 2.3 Simulation cost
+### 2.4 Simulation cost
 
-The frame benches run on ngspice's Sparse solver without device bypass, with a 100 ns maximum step, 2 ns edges on the readout clock and a pivot threshold of 1e-6, and they simulate the reduced netlist of the drawn channel. The design failure notes "Frame solver and its accuracy" and "Frame bench run time" give the comparisons and counters behind these choices. The CPU time of each frame run in the CI run on commit 7f87afa is listed below, from ngspice's own counters, while eight runs shared the eight cores (the overload and droop benches run their frames side by side, so at times more).
+The frame benches run on ngspice's Sparse solver without device bypass, with a 100 ns maximum step, 2 ns edges on the readout clock and a pivot threshold of 1e-6, and they simulate the reduced netlist of the drawn channel. The readout runs on a 2 MHz clock with the sequencer acting on both edges, and the channel's own benches use a one-channel build of the sequencer, so they read 32 samples in 32 us. The design failure notes "Frame solver and its accuracy" and "Frame bench run time" give the comparisons and counters behind these choices. In the readout the whole recorder takes 99 accepted time points a simulated microsecond at tt, against 189 on the 4 MHz readout of commit b19dcb8 and the plan's budget of 110. The CPU time of each frame run in the CI run on commit 93cf70c is listed below, from ngspice's own counters, while eight runs shared the eight cores.
 
 | Bench | Circuit | CPU in the CI run |
 |---|---|---|
-| burst | whole recorder, 135 us | 88.0 min at tt, 84.2 to 88.4 at the other corners |
-| wake | whole recorder, 6 us | 9.5 min at tt, 9.0 to 9.7 at the other corners |
-| power | whole recorder, 19 us | 23.6 min at tt |
-| linearity | one channel, 135 us | 16.2 min at tt, 15.2 to 17.2 at the other corners |
-| capture80 | one channel, 135 us | 16.4 min at tt, 15.9 to 16.6 at the other corners |
-| pedestal | one channel, 135 us | 15.5 to 17.4 min a sample |
-| overload | one channel, three frames side by side | 13.4 min a frame |
-| droop | one channel, 15 and 165 us side by side | 4.0 and 13.2 min |
+| burst | whole recorder, 132 us | 26.9 min at tt, 25.1 to 27.0 at the other corners |
+| wake | whole recorder, 4 us | 3.8 min at tt, 3.5 to 4.1 at the other corners |
+| power | whole recorder, 18.6 us | 9.7 min at tt |
+| linearity | one channel, 36 us | 3.0 min at tt, 2.6 to 3.2 at the other corners |
+| capture80 | one channel, 35 us | 2.7 min at tt, 2.1 to 2.7 at the other corners |
+| pedestal | one channel, 36 us | 2.4 to 3.0 min a sample |
+| overload | one channel, three frames side by side | 2.1 to 2.3 min a frame |
+| droop | one channel, 6 and 156 us side by side | 1.5 and 1.5 min |
 
-The CI run took 111 minutes (6,676 s), of which the recorder's sign-off run took 111 minutes with pytest and the drawn channel's sign-off run beside it. Against the previous CI run on commit 59b2d46 (Magic's extraction, 2 ns wake step), the burst took 16 % less CPU, the one-channel frames 7 to 25 % less and the wake bench 45 % less. The plan's budgets of 40 minutes of one core for the burst, 8 for a one-channel frame and 90 for the whole sign-off run are still missed, and the specification aims at 30 minutes for CI; the miss is listed in `signoff/pending`. With 111 minutes against the 120 in which CI must finish, a slower machine can still run out of time.
+The CI run took 30 minutes (1,809 s), against the specification's aim of 30 minutes and the plan's budget of 60, and the burst, the longest run, took at most 27 minutes of one core against its budget of 50. On commit 7f87afa, with the 4 MHz readout, CI took 111 minutes and the burst 84 to 88 minutes a corner.
 
 Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -99,7 +114,7 @@ Rows that are not met, and every part of the specification not built yet, are li
 
 The project needs the `signoff` sign-off tool, ngspice 45 with XSPICE and d_cosim, Verilator, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, which the machine image provides, and GNU make. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
 
-Two commands do all the set-up on a fresh machine. Each first installs the C++ compiler (when it is missing), NumPy, pytest and gdstk, builds the sequencer from source, draws the channel (`make layout`), extracts it with `signoff extract` and writes the reduced netlist that the recorder's benches simulate. The first then runs the burst at typical and prints its figures. The second runs the measurement tests and the sequencer's edge test, then `signoff run` on the drawn channel's configuration and on the recorder's, and prints the pending list.
+Two commands do all the set-up on a fresh machine. Each first installs the C++ compiler (when it is missing), NumPy, pytest and gdstk, builds the sequencer from source in its two Verilator builds (four channels and one), draws the channel (`make layout`), extracts it with `signoff extract` and writes the reduced netlist that the recorder's benches simulate. The first then runs the burst at typical and prints its figures. The second runs the measurement tests and the sequencer's edge test, then `signoff run` on the drawn channel's configuration and on the recorder's, and prints the pending list.
 
 ```
 make burst
