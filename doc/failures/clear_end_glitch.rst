@@ -42,3 +42,9 @@ ff_hot    1.667
 The clear ends 32 CLK periods after the reset synchroniser releases, so this
 margin holds only for the 20 MHz CLK of capture. The clamp, S4 and the
 buffer's settling were not changed here.
+
+The clear was later cut to 17 CLK periods, with CLR held for 14 of them, so
+that it ends 0.9 us after PD falls. The clear bench shows the storage nodes
+and the summing node within 1 mV of VREF 25 to 301 ns into the clear over
+the corners (301 ns at ss_hot), and the wake-up figure of the whole recorder
+is 0.92 to 0.93 us at every corner (CI run on commit 93cf70c).
