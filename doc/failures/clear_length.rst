@@ -3,9 +3,9 @@ Clear too short at the slow corners
 
 The first cut of the shorter clear held CLR for 6 capture periods (300 ns at
 20 MHz). The clear bench, every cell holding 1.2 V, showed the storage nodes
-and the summing node within 1 mV of VREF after 62 ns at ff_hot, 117 ns at tt
-and 24 ns at ss_cold, but not at all within the 300 ns at ss_hot, where they
-reached 1 mV only 301 ns into the clear (`signoff sim` of the clear bench on
+and the summing node within 1 mV of VREF after 36 ns at ff_hot, 73 ns at tt,
+93 ns at fs and 24 ns at ss_cold, but not within the 300 ns at ss_hot, where
+they reached 1 mV only 301 ns into the clear (`signoff sim` of the clear bench on
 the reduced extraction, with the CLR length swept by `--at clear_off`).
 
 Cause
