@@ -345,8 +345,9 @@ the noise redesign that follows and stand in signoff/pending until then.
      - A read-window delay after the write gate would turn the cells off
        after S2 opens at the end of the clear.
      - minor
-     - The delay (two slow inverters, 1.1 to 1.9 ns) acts on RDW before it
-       meets CLR.
+     - The delay (two slow inverters, 1.1 to 1.9 ns over the corners in the
+       amp_gap bench on the reduced extraction) acts on RDW before it meets
+       CLR.
      - Wake bench at every corner; amp_gap bench prints the delay's margin
        over S3's turn-off (connect_margin_ns) and the next cell's enable
        while its latch changes (enable_glitch_v) at every corner.

@@ -22,4 +22,6 @@ Fix
 READ now rises one readout period after the clock change, just before the
 second rising edge of the readout clock, when OUT has settled. Readout
 starts 0.5 us later in every frame bench, about 35 time points. The droop
-bench then passed at tt (1.20 mV) and at ff_hot in the CI run (2.17 mV).
+bench then passed at tt (1.20 mV, signoff sim) and at ff_hot in the CI run
+on commit 93cf70c (2.17 mV), both on the reduced extraction of the drawn
+channel.

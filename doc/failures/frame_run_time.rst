@@ -362,7 +362,8 @@ channel, which reads 32 samples in 32 us. The benches trigger as soon as the
 sequencer arms and change the clock one period after the capture ends, and
 the clear is 17 periods long instead of 32.
 
-The counters below come from copies of the burst deck at tt, run through
+The counters below come from copies of the burst deck at tt on the reduced
+extraction of the drawn channel, run through
 `signoff sim` in one ngspice thread each (the landed design on commit
 b19dcb8 against this change), once cut at the first readout event and once
 20 us later. The readout's figures are the differences. Two to seven other
