@@ -67,7 +67,7 @@ sim: $(LOGIC) $(GDS) $(FRAMES)
 # doc/crossed_corners.rst. The target fails after writing it if a run failed.
 JOBS          ?= 2
 CROSSED       := ss_cold_rclow,ss_cold_hv,ff_hot_lv,ff_hot_rchigh
-CROSSED_BENCH := linearity amp_loop amp_gap wake noise bias_startup buffer_loop buffer_sweep
+CROSSED_BENCH := linearity held_levels amp_loop amp_gap wake noise bias_startup buffer_loop buffer_sweep
 crossed: $(LOGIC) $(GDS) $(FRAMES)
 	@start=$$(date +%s); \
 	signoff sim corners/crossed.toml $(CROSSED_BENCH) --corner $(CROSSED) -j $(JOBS) \

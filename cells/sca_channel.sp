@@ -217,18 +217,37 @@ XMCU  PL   X     VDDA VDDA sky130_fd_pr__pfet_01v8     W=96  L=0.18 nf=24 ad=5.8
 XMCU2 PL   X     VDDA VDDA sky130_fd_pr__pfet_01v8     W=96  L=0.18 nf=24 ad=5.8 as=6.04 pd=50.9 ps=53.0 $ second half, the models end at 100 um
 XCG   VG   VSS   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
-* plate-line limit from above, on during capture only, near 1.3 V at ff_hot
-* and up to 1.45 V at ss_cold.
-* A sample stored above it takes its own node below VSS whenever a low
-* sample is read, and that node then draws charge from the summing node.
-* XMHT opens outside capture, so that the sense device draws nothing from
-* the amplifier's output.
-XMHP  VR   IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     W=1.5 L=0.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  $ 1 uA
-XMHR  VR   VR    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=20  L=0.5 nf=4 ad=1.45 as=2.17 pd=10.9 ps=16.3 $ weak inversion
-XMHB  Y    VR    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=12  L=2    ad=3.48  as=3.48  pd=24.58 ps=24.58 $ sink of the sense node
-XMHS  M    VREF  PL   VDDA sky130_fd_pr__pfet_01v8_lvt W=1   L=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ sense
-XMHT  Y    TRKB  M    VDDA sky130_fd_pr__pfet_01v8     W=1   L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMHN  PL   Y     VSS  VSS  sky130_fd_pr__nfet_01v8     W=16  L=0.15 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16 $ 3 mA at ff_hot
+* plate-line limit from above, on during capture only. The reference XMHR
+* has its source and n-well on VREF and its gate on PD. The sense device XMHS
+* is two fingers of the same device, with source and n-well on PL and gate on
+* VREF, so none has body bias and at PL = 2 VREF each finger carries the
+* reference's current at every corner. XMHB sinks 2.5 times the reference's
+* current from the sense node Y, so Y stays low and XMHN off until PL passes
+* 2 VREF by the margin that this ratio sets. In DC sweeps of this schematic
+* in capture, VIN through 100 ohm, at each crossing of 1.62 and 1.98 V, 0 and
+* 70 C and tt, ss, ff, sf and fs, Y reaches 0.3 V at an input of 1.22 V (fs,
+* 70 C) to 1.31 V (sf, 70 C), the limit takes at most 4.7 uA from the input
+* at 1.2 V (fs, 70 C), and VIN at VDDA = 1.62 V leaves PL at 1.26 to 1.32 V.
+* The cells that sample an overload store the level at which PL is held,
+* and while a low sample is read their top plates sit below VSS and draw
+* charge from the summing node, so that level is kept near 1.3 V. XMHN is a
+* low-threshold device of 32 um, so that it sinks the ff_hot overload current
+* (2.7 mA) with Y at 0.74 V, and PL is held at 1.31 V there against 1.41 V
+* with a standard device of 16 um, which needs Y higher and so takes the
+* sense towards triode (overload bench, schematic). The mirror is at
+* L = 0.5 um to keep its capacitance off Y, so that Y rises within a few ns
+* of an overload at ss_hot.
+* XMHT opens outside capture, so that the sense device draws nothing from the
+* amplifier's output, and XMHO then holds Y low. The reference runs whenever
+* the channel is awake, so that its mirror has settled before capture, and
+* draws 0.18 to 2.4 uA from VREF.
+XMHR  D    PD    VREF VREF sky130_fd_pr__pfet_01v8_lvt W=1    L=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ reference at Vsg = VREF, the sense's twin
+XMHD  D    D     VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=8    L=0.5 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ wide, so that XMHR keeps 0.13 V or more across it (fs, 0 C)
+XMHB  Y    D     VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ sinks 2.5 times the reference, 1.25 times a sense finger's current at PL = 2 VREF
+XMHS  M    VREF  PL   PL   sky130_fd_pr__pfet_01v8_lvt W=2    L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ sense at Vsg = PL - VREF, two fingers each the twin of XMHR
+XMHT  Y    TRKB  M    VDDA sky130_fd_pr__pfet_01v8     W=1    L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMHO  Y    TRKB  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ Y low outside capture
+XMHN  PL   Y     VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=32   L=0.15 nf=4 ad=4.64 as=6.96 pd=37.16 ps=55.74 $ 2.7 mA at ff_hot
 
 * amplifier
 XAMP VDDA VSS VREF REFL AOUT IBIAS PD sca_amp

@@ -146,11 +146,14 @@ the design as built.
      - An input above range stores a level that takes its node below ground
        in hold and disturbs other samples.
      - serious
-     - Limit the plate line from above, near 1.3 V at ff_hot, during
-       capture only.
-     - Overload bench at ff_hot with VIN at VDDA for 100 ns mid-capture
-       (overload_high_shift). Only the overdriven channel is checked; the
-       other channels are pending.
+     - Limit the plate line from above during capture only, at 2 VREF
+       plus a margin: it turns on at inputs of 1.22 to 1.31 V over every
+       crossing of supply, temperature and transistor corner (DC,
+       schematic) and holds an overload near 1.3 V.
+     - Overload bench at tt, ss_hot and ff_hot with VIN at VDDA for 100 ns
+       mid-capture (overload_high_shift, and overload_other_shift for
+       channel 1); held-level bench at every corner and at ff and fs, 70 C,
+       1.62 V (held_level_nonlinearity rows).
    * - R2-4
      - The channel's extracted rows sit in a configuration that judges the
        schematic, so a faulty layout would pass.
@@ -363,3 +366,9 @@ taken with the noise redesign that followed.
      - Wake bench at every corner; amp_gap bench prints the delay's margin
        over S3's turn-off (connect_margin_ns) and the next cell's enable
        while its latch changes (enable_glitch_v) at every corner.
+   * - AR-5
+     - Upper limit's sense well on VDDA: at 1.62 V, 70 C and fast nfets it
+       conducted below 1.2 V (1.44 %).
+     - serious
+     - Sense and reference twins without body bias (R2-3).
+     - Held-level rows.

@@ -6,7 +6,7 @@ Layout of the channel
 
 One channel (sca_channel) is drawn by layout/sca_channel.py with gdstk alone,
 and ``make layout`` writes build/gds/sca_channel.gds. The block is a strip
-886 um wide and 50.2 um high (44,500 um\ :sup:`2`, the bounding box of its
+898 um wide and 50.2 um high (45,100 um\ :sup:`2`, the bounding box of its
 shapes). From left to right it contains the clock gate, the splitter, the
 read-window delay and the write gate, the two phase
 driver halves, the 32 storage cells, a block with the reference and reset
@@ -45,17 +45,19 @@ The regions are listed below.
      - 225.7 x 42.9
 
 The plate-line clamp has its own function in the script. Its lower part
-(XMCB, XMCA, XMCP, XMCL, XMCS, XMCQ, XMCU) and its upper limit (XMHP, XMHR,
-XMHB, XMHS, XMHT, XMHN) sit next to S4, so that the milliamperes of XMCU and
-XMHN reach S1 on a metal 3 strap 1 um wide over the PL track. The hold
+(XMCB, XMCA, XMCP, XMCL, XMCS, XMCQ, XMCU) and its upper limit (XMHT, XMHO,
+XMHR, XMHD, XMHB, XMHS, XMHN) sit next to S4, so that the milliamperes of XMCU
+and XMHN reach S1 on a metal 3 strap 1 um wide over the PL track. The limit's
+reference XMHR and sense device XMHS each stand in an n-well of their own,
+tied to VREF and to PL, 3 um clear of the supply wells on either side. The hold
 capacitor XCG (10 um by 10 um, bottom plate on VSS) stands beyond the right
 end of the block. Wider devices are drawn as parallel fingers: XMCA as two
-of 5 um, XMCL as four of 3 um, XMCS as four of 10.5 um, XMHB as three of 4 um,
-XMCU as 48 of 4 um and XMHN as sixteen of 1 um. XMCU is two instances of
+of 5 um, XMCL as four of 3 um, XMCS as four of 10.5 um, XMHS as two of 1 um, XMHD as two and XMHB as five of 4 um,
+XMCU as 48 of 4 um and XMHN as sixteen of 2 um. XMCU is two instances of
 24 fingers in the schematic, because the kit's models end at 100 um of
 width, and the reducer splits it the same way.
 
-XMCP and XMHT are gated by TRKB, which the inverter XITK at the head of the
+XMCP, XMHT and XMHO are gated by TRKB, which the inverter XITK at the head of the
 control decode derives from TRK. Both clamps are then on for the whole of a
 capture, TEST frames included, and off in readout.
 
@@ -222,14 +224,14 @@ checks on the drawn channel, and extraction is capacitance only.
    * - Command
      - Result
    * - ``make layout``
-     - build/gds/sca_channel.gds, 34,296 rectangles and 48 port labels
+     - build/gds/sca_channel.gds, 34,357 rectangles and 48 port labels
    * - ``signoff run signoff/sca_channel.toml --only drc,lvs,pex``
      - drc pass (KLayout deck and Magic full rules, no error), lvs pass
-       (514 devices and 48 ports match, the dummy capacitors and the
-       tied-off dummy transistors dropped as shorted), pex pass (3,547 fF
+       (515 devices and 48 ports match, the dummy capacitors and the
+       tied-off dummy transistors dropped as shorted), pex pass (3,566 fF
        of wiring)
    * - ``signoff extract signoff/sca_channel.toml sca_channel``
-     - build/extracted/sca_channel.spice, 675 devices and 2,669 capacitors
+     - build/extracted/sca_channel.spice, 677 devices and 2,680 capacitors
    * - ``signoff run signoff/sca_channel.toml``
      - SIGNOFF PASS (lef, rebuilt and goals not applicable). The planted
        layout fault, which ties cell 31's top plate to the plate line, fails
@@ -237,7 +239,7 @@ checks on the drawn channel, and extraction is capacitance only.
    * - ``make build/frames/sca_channel.spice``
      - the reduced netlist that the recorder's benches simulate, written by
        layout/reduce_extraction.py from the extraction above: 471
-       transistors, 1,518 couplings and 274 capacitors to VSS
+       transistors, 1,526 couplings and 274 capacitors to VSS
 
 Antenna and density rules were not run, and the layout has no LEF.
 
@@ -265,8 +267,8 @@ come from the extracted layout.
      - 158.6
      - VSS 124.2, VREF 9.1, FOLD2 5.4, CLR 4.7, VDDA 4.5, RST 0.74, S3B 0.73, phase lines 0.64 (PHOB and PHEB 0.44), PL 0.53, idle top plates 0.47 (0.015 each)
    * - PL
-     - 690.5
-     - top plates 366 (11.4 each, beside the MIM devices), VSS 152, VDDA 62, AOUT 24.8
+     - 705.4
+     - top plates 366 (11.4 each, beside the MIM devices), VSS 164, VDDA 62, AOUT 24.8
    * - TOP (one cell)
      - 16.1
      - PL 11.4 (11.6 at cells 0 and 31), VSS 2.8, REFL 0.015
@@ -355,8 +357,8 @@ wider phase drivers, it gave 0.054 % in 127 s of analysis time on the
 reduced extraction. The final figures are in the README.
 
 The overload bench (``signoff sim signoff/gigue_echo.toml overload --corner
-ss_hot,ff_hot``) runs on the reduced extraction as well. The figures of the
-final layout are listed below.
+ff_hot,ss_hot``) runs on the reduced extraction as well. The figures of the
+final layout, from that run on this layout, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -370,17 +372,16 @@ final layout are listed below.
      - 0.496
      - 0.238
      - 0.519
-     - 0.418
+     - 0.382
    * - Input at VDDA
-     - 1.321
-     - 0.430
-     - 1.310
-     - 0.486
+     - 1.322
+     - 0.389
+     - 1.314
+     - 0.482
 
-With XMHN in sixteen fingers of 1 um the upper level at ff_hot is 25 mV
-higher than with four fingers of 4 um, since fingers of 1 um drive less in
-the models. The note "Clamp output columns above the kit's current density"
-gives both.
+XMHN is a low-threshold nfet in sixteen fingers of 2 um. The note "Upper
+plate-line limit conducting in range at 1.62 V" gives the sizes tried for
+the upper limit and their overload figures.
 
 The amp_loop bench includes the channel's schematic file and uses its
 subcircuits (sca_amp, ch_switch_reset, ch_switch_lvt, ch_cell) directly, with

@@ -655,13 +655,27 @@ def clamp(b):
     b.p(0.42, 0.15, ["X", "VDDA"], "PDB")
     b.p(4.0, 0.18, alternate("VDDA", "PL", 48), "X", nf=48, heavy=True)
 
-    # upper limit
-    b.p(1.5, 0.5, ["VR", "VDDA"], "IBIAS")
-    b.n(5.0, 0.5, ["VSS", "VR", "VSS", "VR", "VSS"], "VR", nf=4, lvt=True)
-    b.n(4.0, 2.0, ["Y", "VSS", "Y", "VSS"], "VR", nf=3, lvt=True)
-    b.p(1.0, 1.0, ["M", "PL"], "VREF", lvt=True)
+    # Upper limit. The reference and the sense device each have an n-well of
+    # their own, on VREF and on PL, 3 um clear of the wells beside them. XMHT
+    # ends the supply well, so that the met2 join of the split supply wells
+    # meets its rail clear of XMCU's plate of cuts.
     b.p(1.0, 0.15, ["Y", "M"], "TRKB")
-    b.n(1.0, 0.15, alternate("VSS", "PL", 16), "Y", nf=16, heavy=True)
+    b.n(0.42, 0.15, ["Y", "VSS"], "TRKB")
+    b.space(3.0)
+    b.set_well("VREF")
+    b.feed("p", "VREF")
+    b.p(1.0, 1.0, ["D", "VREF"], "PD", lvt=True)
+    b.space(3.0)
+    b.set_well("VDDA")
+    b.n(4.0, 0.5, ["D", "VSS", "D"], "D", nf=2, lvt=True)
+    b.n(4.0, 0.5, alternate("Y", "VSS", 5), "D", nf=5, lvt=True)
+    b.space(3.0)
+    b.set_well("PL")
+    b.feed("p", "PL")
+    b.p(1.0, 1.0, ["PL", "M", "PL"], "VREF", nf=2, lvt=True)
+    b.space(3.0)
+    b.set_well("VDDA")
+    b.n(2.0, 0.15, alternate("VSS", "PL", 16), "Y", nf=16, lvt=True, heavy=True)
 
 
 def amplifier(b):
@@ -710,7 +724,7 @@ def right_block():
     # summing node's track on its way to the reset switch and its dummy.
     tracks = ["RST", "S3B", "VREF", "REFL", "TAIL", "FOLD1", "FOLD2", "AOUT", "PL", "VIN", "VTEST", "S1", "S1B",
               "ST", "STB", "S2", "S2B", "RDO", "S4B", "TRK", "TRKB", "TST", "TSTB", "NX1", "NX2",
-              "NX3", "CLR", "CLRX", "CLRD", "PD", "PDB", "VG", "X", "Y", "M", "VR", "IBIAS", "APDB", "VBN1",
+              "NX3", "CLR", "CLRX", "CLRD", "PD", "PDB", "VG", "X", "Y", "M", "D", "IBIAS", "APDB", "VBN1",
               "VBP2", "BIASP", "VBN2", "BIASN", "MIR", "TOP1", "TOP2", "VDDA"]
     b = Block(tracks)
 

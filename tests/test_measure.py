@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 import frames
-from measure import burst, droop, linearity, pedestal, replay, wake
+from measure import burst, droop, held_levels, linearity, pedestal, replay, wake
 from measure.waves import MeasureError, read
 
 CASES = Path(__file__).parent / "cases"
@@ -484,6 +484,63 @@ def test_fresh_runs_link_the_library(tmp_path):
     assert (tmp_path / "cosim0.so").resolve() == (ROOT / "build" / "logic" / "sca_seq_cosim.so").resolve()
     with pytest.raises(bench.RunError, match="does not exist"):
         bench.linked('simulation = "/nowhere/nokit.so"', tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Held levels
+# ---------------------------------------------------------------------------
+
+def held_runs(replay_of, live=held_levels.live_level):
+    """One one-channel frame a level, whose first two cells replay replay_of(level, cell)."""
+    runs = {}
+    for level in held_levels.LEVELS:
+        values = np.full((32, 1), 0.65)
+        values[:2, 0] = [replay_of(level, cell) for cell in range(2)]
+        runs[level] = frames.frame(values, {"vs0": frames.moved(level, live(level))})
+    return runs
+
+
+def straight(level, cell):
+    return 0.65 + 0.98 * (level - 0.65) + 0.002 * cell
+
+
+def test_straight_replay_has_no_held_level_nonlinearity():
+    result = held_levels.figures(held_runs(straight))
+    assert result["inl_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["gain"] == pytest.approx(0.98, abs=1e-9)
+
+
+def test_top_level_captured_low_gives_its_held_level_nonlinearity():
+    # Six equally spaced levels with the top one d low: the fit's slope falls
+    # by d/7 a step and the top residual is 10 d/21. With 0.12 V steps the
+    # fitted gain is 0.98 - 0.023/0.84, and the span is that gain times 0.6 V.
+    low = lambda level, cell: straight(level, cell) - (0.023 if level == 1.2 and cell == 1 else 0.0)
+    result = held_levels.figures(held_runs(low))
+    gain = 0.98 - 0.023 / 0.84
+    assert result["inl_cell1_pct"] == pytest.approx(100 * (10 * 0.023 / 21) / (gain * 0.6), rel=1e-6)
+    assert result["inl_cell0_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["inl_pct"] == result["inl_cell1_pct"]
+
+
+def test_held_levels_replaying_the_live_input_fail():
+    with pytest.raises(MeasureError, match="its input's level in readout"):
+        held_levels.figures(held_runs(lambda level, cell: held_levels.live_level(level)))
+
+
+def test_held_levels_with_a_level_missing_fail():
+    runs = held_runs(straight)
+    del runs[0.84]
+    with pytest.raises(MeasureError, match="where the bench holds"):
+        held_levels.figures(runs)
+
+
+def test_held_level_decks_differ_in_the_level_alone():
+    bench = frames.bench_script("held_levels")
+    low, high = (bench.deck(level, "/h/header.spice", "/h/cells.spice").split("\n") for level in (0.6, 1.2))
+    differing = [(one, other) for one, other in zip(low, high) if one != other]
+    assert len(low) == len(high)
+    assert differing[1:] == [(".param level=0.6 live=1.2", ".param level=1.2 live=0.6")]
+    assert low[-3:] == ['.include "/h/header.spice"', ".end", ""]
 
 
 # ---------------------------------------------------------------------------

@@ -86,13 +86,13 @@ Three changes took the estimate from 0.610 to 0.403 mV at tt, each measured by t
 
 ### 2.2 Drawn channel
 
-The channel is drawn by `layout/sca_channel.py` with gdstk alone, 886 um by 50.2 um. In the CI run the drawn channel had no DRC error in the kit's KLayout deck or in Magic's rules, matched its schematic in netgen (514 devices and 48 ports), and carried 3,547 fF of extracted wiring. A dummy tile with the transistors of a cell, all tied off, stands under the dummy capacitor beyond each end cell. The summing node (REFL) runs on metal 2 at minimum width, clear of its ground lines, with one contact a switch column, and carries 159 fF of wiring against 238 fF on metal 1 before (note "Capacitance of the summing node"). A stored 1.2 V replays 10.1 to 21.4 mV low over tt, ss_cold and ff_hot (CI run, Magic's extraction). The phase lines' drivers and the NOR stage before them are three times the first size, so PHE and PHO fall in 0.31 and 0.33 ns at tt (0.53 ns before), measured on a copy of channel_replay's deck on Magic's extraction that saves the phase lines. The plate-line clamp's pull-up is 192 um wide in 48 fingers, and every path of its overload current is drawn to the kit's current-density limits. The read window passes two slow inverters in the channel before it meets CLR in the write gate, so a cell connects 1.9 to 3.6 ns after S3 has opened (amp_gap bench, `connect_margin_ns`, CI run), and the next cell's enable stays below 1 mV while its latch takes the new SEL (`enable_glitch_v`, at most 0.88 mV, tt). The floorplan, matching and extracted wiring are in `doc/layout.rst`, and the plot below is made by `layout/plot.py`.
+The channel is drawn by `layout/sca_channel.py` with gdstk alone, 898 um by 50.2 um. In the CI run the drawn channel had no DRC error in the kit's KLayout deck or in Magic's rules, matched its schematic in netgen (515 devices and 48 ports), and carried 3,566 fF of extracted wiring. A dummy tile with the transistors of a cell, all tied off, stands under the dummy capacitor beyond each end cell. The summing node (REFL) runs on metal 2 at minimum width, clear of its ground lines, with one contact a switch column, and carries 159 fF of wiring against 238 fF on metal 1 before (note "Capacitance of the summing node"). A stored 1.2 V replays 10.1 to 21.4 mV low over tt, ss_cold and ff_hot (CI run, Magic's extraction). The phase lines' drivers and the NOR stage before them are three times the first size, so PHE and PHO fall in 0.31 and 0.33 ns at tt (0.53 ns before), measured on a copy of channel_replay's deck on Magic's extraction that saves the phase lines. The plate-line clamp's pull-up is 192 um wide in 48 fingers, and every path of its overload current is drawn to the kit's current-density limits. The read window passes two slow inverters in the channel before it meets CLR in the write gate, so a cell connects 1.9 to 3.6 ns after S3 has opened (amp_gap bench, `connect_margin_ns`, CI run), and the next cell's enable stays below 1 mV while its latch takes the new SEL (`enable_glitch_v`, at most 0.88 mV, tt). The floorplan, matching and extracted wiring are in `doc/layout.rst`, and the plot below is made by `layout/plot.py`.
 
 ![sca_channel layout](doc/sca_channel_layout.png)
 
 ### 2.3 Crossed corners
 
-Each block's shortest benches were run once outside CI at four crossed corners by `make crossed`: ss at 0 C and 1.62 V with low resistors and capacitors, ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high resistors and capacitors. The last run, on the reduced extraction of the redesigned channel of commit 3f14fd0 with the other blocks' schematics (linearity, amp_loop, amp_gap, wake, noise, bias_startup, buffer_loop and buffer_sweep, three runs at a time, 10 minutes), is kept in `doc/crossed_corners.rst`. Every row was met at every crossed corner. The noise estimate was 0.354 to 0.475 mV, the highest at ff_hot_lv, where the cell is 202 fF (0.694 mV before the redesign). The nonlinearity was 0.063 to 0.232 %, the readout-gap drift 0.76 to 1.26 mV, the wake-up time 0.913 to 0.968 us, and the least margins of the other rows were the buffer's loop gain at ff_hot_lv (48.2 dB against 42 dB) and the amplifier's phase margin at ss_cold_rclow (76.3 deg against 60).
+Each block's shortest benches and the held-level bench were run once outside CI at four crossed corners by `make crossed`: ss at 0 C and 1.62 V with low resistors and capacitors, ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high resistors and capacitors. The last run, on the reduced extraction of the channel with its upper plate-line limit referenced to 2 VREF, with the other blocks' schematics (linearity, held_levels, amp_loop, amp_gap, wake, noise, bias_startup, buffer_loop and buffer_sweep, two runs at a time, 17 minutes), is kept in `doc/crossed_corners.rst`. Every row was met at every crossed corner. With the input held at each of six levels from 0.6 to 1.2 V through capture, the nonlinearity of cells 0 and 1 was 0.011 to 0.165 % (0.102 % at ff_hot_lv), and 0.040 to 0.154 % with each crossed corner's transistors, resistors and capacitors at 1.62 V and 70 C. The held-level rows also run in CI, at every corner and at ff and fs at 70 C and 1.62 V, the crossings where the first upper limit conducted inside the input range (note "Upper plate-line limit conducting in range at 1.62 V"). The noise estimate was 0.353 to 0.472 mV, the highest at ff_hot_lv, where the cell is 202 fF (0.694 mV before the redesign). The ramp's nonlinearity was 0.054 to 0.238 %, the readout-gap drift 0.84 to 1.31 mV, the wake-up time 0.913 to 0.968 us, and the least margins of the other rows were the buffer's loop gain at ff_hot_lv (48.2 dB against 42 dB) and the amplifier's phase margin at ss_cold_rclow (76.3 deg against 60).
 
 ### 2.4 Simulation cost
 
