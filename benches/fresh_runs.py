@@ -95,15 +95,17 @@ def simulate(stem, name, text, folder):
     return place / f"{stem}.txt"
 
 
-def together(stem, decks, folder):
-    """Each deck in its own single-threaded ngspice, all at once, since no run depends on another."""
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+def together(stem, decks, folder, workers=None):
+    """Each deck in its own single-threaded ngspice, up to workers at once (all by default), since no run
+    depends on another."""
+    with ThreadPoolExecutor(max_workers=workers or len(decks)) as pool:
         futures = {name: pool.submit(simulate, stem, name, text, folder) for name, text in decks.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
-def bench(stem, decks, figures, vdd=False):
-    """A command bench's main: its decks from the corner's header and cells, run together, then its figures."""
+def bench(stem, decks, figures, vdd=False, workers=None):
+    """A command bench's main: its decks from the corner's header and cells, run together (up to workers at
+    once), then its figures."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist, supply = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
     if not header or not netlist or (vdd and not supply):
@@ -111,7 +113,7 @@ def bench(stem, decks, figures, vdd=False):
         print(f"{stem}: {needed} must be set by the sign-off tool", file=sys.stderr)
         return 2
     try:
-        results = together(stem, decks(header, netlist, supply), folder)
+        results = together(stem, decks(header, netlist, supply), folder, workers)
         emit_all(figures({name: read(path) for name, path in results.items()}))
     except (RunError, MeasureError) as error:
         print(f"{stem} failed: {error}", file=sys.stderr)
