@@ -54,6 +54,8 @@ The channel (sca_channel) is drawn. The recorder's benches simulate a reduced co
 | replay_error (channel_replay.error_mv), drawn channel | within 25 mV | -15.1 mV | -21.4 mV (ff_hot) | Magic's extraction |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | |
 
+The upper plate-line limit was redesigned on commit 86749b5 (note "Upper plate-line limit conducting in range at 1.62 V"), and the table above still gives the CI run on commit 7ab5e7d, before that change. The first `.ci/run` of 86749b5, on a clean clone with an empty HOME, failed after 2,374 s: the held-level bench ran six frames at once at each of its seven corners, up to 1 GB a frame, the 24 GB machine ran out of memory, and the kernel killed ngspice runs of held_levels (tt, ss_hot, ff_hot), overload (tt), burst (ss_cold) and power, so those rows gave no value. Its other figures, on the reduced extraction of the new channel: replay 0.340 mV at tt and 0.304 to 0.480 mV (ss_hot) at fs, ff_hot and ss_hot; nonlinearity 0.081 % at tt and 0.120 % worst (ff_hot); held-level nonlinearity 0.050 % (ss_cold) and 0.078 % (fs), 0.102 % at ff, 70 C, 1.62 V and 0.119 % at fs, 70 C, 1.62 V; overload at ss_hot and ff_hot 0.238 and 0.382 mV to 0 V, 0.389 and 0.482 mV to VDDA, 0.130 and 0.109 mV on channel 1; pedestal spread 0.097 mV; droop 2.27 mV; wake-up 0.924 us worst; noise 0.400 and 0.396 mV; the drawn channel's replay_odd_even -0.10 to -0.49 mV and replay_error -10.1 to -22.4 mV (Magic's extraction); every other row met. Commit 9052cc8 runs the held-level frames one at a time; its `.ci/run` was started the same way and had not finished when this was written.
+
 The noise row is met with margin after the channel's redesign (section 2.1). The burst's error and the nonlinearity rose with the redesign, from 0.272 to 0.364 mV and from 0.046 to 0.098 % at tt (CI run on commit 93cf70c against this one), both far inside their rows. Runs with single changes undone point to the summing node's new route (note "Capacitance of the summing node"). The pedestal bench runs a normal frame beside each TEST frame. With both plate-line clamps gated by the capture window, the normal frame's mean pedestal lies within 0.014 mV of the TEST frame's in all eight mismatch samples (`pedestal.test_offset_mv`, printed without a row), so a correction table written from TEST frames holds for normal frames.
 
 The burst replays the four 2 MHz bursts (0.3 V about 0.9 V, a quarter turn apart) with 0.353 mV rms on the even cells and 0.375 mV on the odd ones at tt, channel gains of 0.983 to 0.990 over the corners, and an aperture delay of 0.03 ns common to the recorder at tt. Channel 0, which has the shortest settling before its sample (DR-11), is compared with channels 1 to 3 below (CI run).
@@ -108,6 +110,7 @@ The frame benches run on ngspice's Sparse solver without device bypass, with a 1
 | pedestal | one channel, a TEST and a normal frame side by side | 2.6 to 4.3 min a frame |
 | overload | channels 0 and 1, three frames side by side | 6.4 to 7.2 min a frame |
 | droop | one channel, 6 and 156 us side by side | 1.2 and 1.3 min |
+| held_levels | one channel, six frames of 6 us one after another | 1.3 to 1.8 min a frame in `signoff sim` runs of this bench with nine runs on the eight cores, not yet in a CI run |
 
 The CI run took 38 minutes (2,269 s), the second and third runs 35 and 39 minutes, against the specification's aim of 30 minutes and the plan's budget of 60, and the burst, the longest run, took at most 30 minutes of one core against its budget of 50. The overload bench now runs a second channel at three corners and the pedestal bench two frames a sample, which added about 8 minutes to the 30 of the CI run on commit 93cf70c. On commit 7f87afa, with the 4 MHz readout, CI took 111 minutes and the burst 84 to 88 minutes a corner.
 
