@@ -15,7 +15,6 @@ from .waves import MeasureError, emit_all, main, read
 LEVELS = (0.6, 0.72, 0.84, 0.96, 1.08, 1.2)
 
 
-
 # After capture each input moves to the far end of the range, so that a
 # channel that replays its live input fails checks.held.
 def live_level(level):
