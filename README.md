@@ -54,6 +54,8 @@ The channel (sca_channel) is drawn. The recorder's benches simulate a reduced co
 | replay_error (channel_replay.error_mv), drawn channel | within 25 mV | -15.1 mV | -21.4 mV (ff_hot) | Magic's extraction |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | |
 
+In the rows overload_low_shift and overload_high_shift, a cell sampled from 5 ns before the input leaves its range to 25 ns after it returns counts as inside the overload and is not held to these rows.
+
 The upper plate-line limit was redesigned on commit 86749b5 (note "Upper plate-line limit conducting in range at 1.62 V"), and the table above still gives the CI run on commit 7ab5e7d, before that change. The first `.ci/run` of 86749b5, on a clean clone with an empty HOME, failed after 2,374 s: the held-level bench ran six frames at once at each of its seven corners, up to 1 GB a frame, the 24 GB machine ran out of memory, and the kernel killed ngspice runs of held_levels (tt, ss_hot, ff_hot), overload (tt), burst (ss_cold) and power, so those rows gave no value. Its other figures, on the reduced extraction of the new channel: replay 0.340 mV at tt and 0.304 to 0.480 mV (ss_hot) at fs, ff_hot and ss_hot; nonlinearity 0.081 % at tt and 0.120 % worst (ff_hot); held-level nonlinearity 0.050 % (ss_cold) and 0.078 % (fs), 0.102 % at ff, 70 C, 1.62 V and 0.119 % at fs, 70 C, 1.62 V; overload at ss_hot and ff_hot 0.238 and 0.382 mV to 0 V, 0.389 and 0.482 mV to VDDA, 0.130 and 0.109 mV on channel 1; pedestal spread 0.097 mV; droop 2.27 mV; wake-up 0.924 us worst; noise 0.400 and 0.396 mV; the drawn channel's replay_odd_even -0.10 to -0.49 mV and replay_error -10.1 to -22.4 mV (Magic's extraction); every other row met. Commit 9052cc8 runs the held-level frames one at a time; its `.ci/run` was started the same way and had not finished when this was written.
 
 The noise row is met with margin after the channel's redesign (section 2.1). The burst's error and the nonlinearity rose with the redesign, from 0.272 to 0.364 mV and from 0.046 to 0.098 % at tt (CI run on commit 93cf70c against this one), both far inside their rows. Runs with single changes undone point to the summing node's new route (note "Capacitance of the summing node"). The pedestal bench runs a normal frame beside each TEST frame. With both plate-line clamps gated by the capture window, the normal frame's mean pedestal lies within 0.014 mV of the TEST frame's in all eight mismatch samples (`pedestal.test_offset_mv`, printed without a row), so a correction table written from TEST frames holds for normal frames.
