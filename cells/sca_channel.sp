@@ -233,9 +233,8 @@ XCG   VG   VSS   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * charge from the summing node, so that level is kept near 1.3 V. XMHN is a
 * low-threshold device of 32 um, so that it sinks the ff_hot overload current
 * (2.7 mA) with Y at 0.74 V and PL at 1.31 V (overload bench, schematic).
-* The mirror is at
-* L = 0.5 um to keep its capacitance off Y, so that Y rises within a few ns
-* of an overload at ss_hot.
+* The mirror is at L = 0.5 um to keep its capacitance off Y, so that Y rises
+* within a few ns of an overload at ss_hot.
 * XMHT opens outside capture, so that the sense device draws nothing from the
 * amplifier's output, and XMHO then holds Y low. The reference runs whenever
 * the channel is awake, so that its mirror has settled before capture, and
