@@ -368,7 +368,8 @@ taken with the noise redesign that followed.
        while its latch changes (enable_glitch_v) at every corner.
    * - AR-5
      - Upper limit's sense well on VDDA: at 1.62 V, 70 C and fast nfets it
-       conducted below 1.2 V (1.44 %).
+       conducted below 1.2 V (held-level nonlinearity 1.44 %, extracted
+       channel of ef12d7d).
      - serious
      - Sense and reference twins without body bias (R2-3).
      - Held-level rows.

@@ -52,8 +52,9 @@ reference XMHR and sense device XMHS each stand in an n-well of their own,
 tied to VREF and to PL, 3 um clear of the supply wells on either side. The hold
 capacitor XCG (10 um by 10 um, bottom plate on VSS) stands beyond the right
 end of the block. Wider devices are drawn as parallel fingers: XMCA as two
-of 5 um, XMCL as four of 3 um, XMCS as four of 10.5 um, XMHS as two of 1 um, XMHD as two and XMHB as five of 4 um,
-XMCU as 48 of 4 um and XMHN as sixteen of 2 um. XMCU is two instances of
+of 5 um, XMCL as four of 3 um, XMCS as four of 10.5 um, XMHS as two of
+1 um, XMHD as two and XMHB as five of 4 um, XMCU as 48 of 4 um and XMHN as
+sixteen of 2 um. XMCU is two instances of
 24 fingers in the schematic, because the kit's models end at 100 um of
 width, and the reducer splits it the same way.
 

@@ -8,8 +8,8 @@ beside the burst (2.2 GB a corner) and the overload and pedestal frames.
 In the first ``.ci/run`` of commit 86749b5 the 24 GB machine ran out of
 memory and the kernel killed ngspice runs of held_levels (tt, ss_hot,
 ff_hot), overload (tt), burst (ss_cold) and power (exit code -9), so those
-rows gave no value and the sign-off failed. Run by hand with ``signoff sim``
-one or two corners at a time, the bench had not shown it.
+rows gave no value and the sign-off failed. Earlier ``signoff sim`` runs of
+the bench, one or two corners at a time outside CI, had not shown it.
 
 benches/fresh_runs.py now takes a bound on the frames that a command bench
 runs at once, and the held-level bench runs one frame at a time with a
