@@ -15,10 +15,11 @@ and XMHN drew current from the plate line while the input was still inside
 its range.
 
 DC sweeps of the schematic channel in capture, VIN through 100 ohm, at each
-crossing of 1.62 and 1.98 V, 0 and 70 C and tt, ss, ff, sf and fs (run by
-hand for this change), put the first design's onset, where PL falls 1 mV
-behind VIN, at 1.15 V (fs, 70 C, 1.62 V) to 1.52 V (sf, 0 C, 1.98 V), and PL
-8.6 mV (ff) and 30.7 mV (fs) below a 1.2 V input at 70 C and 1.62 V.
+crossing of 1.62 and 1.98 V, 0 and 70 C and tt, ss, ff, sf and fs (ngspice
+decks written for this change and not kept), put the first design's onset,
+where PL falls 1 mV behind VIN, at 1.15 V (fs, 70 C, 1.62 V) to 1.52 V (sf,
+0 C, 1.98 V), and PL 8.6 mV (ff) and 30.7 mV (fs) below a 1.2 V input at
+70 C and 1.62 V.
 
 Why the benches missed it
 -------------------------
@@ -93,20 +94,19 @@ low-threshold one of 32 um needs about 0.6 V.
 
 The twins sit in moderate inversion at a source-gate voltage of VREF, so
 their current rises slowly with PL, and the ratio trades the margin below
-the onset against the held level. The trial of the issue that made XMHS a
-standard-threshold pfet with its well on VDDA removed the error at ff,
+the onset against the held level. A trial reported with the fault made XMHS
+a standard-threshold pfet with its well on VDDA: it removed the error at ff,
 70 C, 1.62 V but no longer limited PL at ss_cold, and a standard-threshold
 reference carried 0.1 nA at 0 C, too little to hold Y.
 
 Cost
 ----
 
-At the adopted ratio the margin is smallest at the kit's fs corner and
-70 C: there the reference works with 0.16 V across it,
-each sense finger carries more than it at 1.2 V, the limit takes 4.7 uA
-from the input at 1.2 V and Y reaches 0.3 V at 1.22 V (DC sweep of the
-schematic, VIN through 100 ohm). The reference draws up to 2.4 uA from VREF
-while the channel is awake.
+At the adopted ratio the margin is smallest at the kit's fs corner and 70 C:
+there the reference works with 0.16 V across it, each sense finger carries
+more than it at 1.2 V, the limit takes 4.7 uA from the input at 1.2 V and Y
+reaches 0.3 V at 1.22 V (DC sweep of the schematic, VIN through 100 ohm).
+The reference draws up to 2.4 uA from VREF while the channel is awake.
 
 Result
 ------
